@@ -51,7 +51,7 @@ set wr_singlescale
 set wr_vecnames
 set width=200
 
-* tools/ugf_run.py sets the list of points that this run takes
+* benches/ugf_run.py sets the list of points that this run takes
 setplot const
 foreach point $points
   let cmv = 0.2 + $point * 0.025

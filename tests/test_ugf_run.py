@@ -5,7 +5,7 @@ import pytest
 
 from synth import ROOT
 
-sys.path.insert(0, os.path.join(ROOT, "tools"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 import ugf_run  # noqa: E402
 
 

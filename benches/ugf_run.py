@@ -5,9 +5,10 @@ import sys
 
 import numpy as np
 
-from kit import prepare
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+from kit import prepare  # noqa: E402
+
 DECK = os.path.join(ROOT, "benches", "ugf.sp")
 NODESET = os.path.join(ROOT, "build", "ugf", "nodeset.inc")
 MARGIN = 0.2
@@ -82,7 +83,7 @@ def main():
     total = int(round((vdd - 2 * MARGIN) / STEP)) + 1
     grid = [round(MARGIN + STEP * index, 4) for index in range(total)]
     middle = grid[total // 2]
-    sweep = "\n".join(["* common-mode sweep for nodesets, written by tools/ugf_run.py", f".include {NODESET}"]
+    sweep = "\n".join(["* common-mode sweep for nodesets, written by benches/ugf_run.py", f".include {NODESET}"]
                       + prologue) + "\n" + SWEEP_CONTROL.format(middle=middle, top=grid[-1], bottom=grid[0], step=STEP)
     failed, log, output = run(folder, environment, "ugf_sweep", sweep)
     if failed:
@@ -97,9 +98,10 @@ def main():
     def point_deck(index):
         nodesets = [f".nodeset v({node})={value:.6g}" for node, value in sorted(points[grid[index]].items())]
         body = control[:1] + [f"set points = ( {index} )"] + control[1:]
-        return "\n".join([f"* ugf point {index}, written by tools/ugf_run.py"] + prologue + nodesets + body) + "\n"
+        return "\n".join([f"* ugf point {index}, written by benches/ugf_run.py"] + prologue + nodesets + body) + "\n"
 
-    workers = max(1, min(4, (os.cpu_count() or 2) // 2))
+    # IGF_JOBS caps the parallel points where other runs share the machine
+    workers = int(os.environ.get("IGF_JOBS", "0")) or max(1, min(4, (os.cpu_count() or 2) // 2))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {index: pool.submit(run, folder, environment, f"ugf_point_{index}", point_deck(index))
                 for index in range(total)}
