@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 CELLS := $(wildcard cells/igf_*.spice)
 CORNER ?= tt_3v3_27c
 
-.PHONY: all build gmid gm psrr-opamp sim test signoff check clean
+.PHONY: all build gmid gm psrr-opamp crossings sim test signoff check clean
 
 all: build
 
@@ -26,6 +26,12 @@ gm:
 
 psrr-opamp:
 	$(PYTHON) tools/psrr_opamp.py build/psrr_opamp
+
+# the study configuration lives outside signoff/, so CI never runs it
+crossings: build
+	signoff run benches/study/crossings.toml || true
+	@test -f build/signoff/crossings/spec/table.md || { echo "crossings: no table, the run failed"; exit 1; }
+	cat build/signoff/crossings/spec/table.md
 
 sim: build
 	signoff sim signoff/igf.toml ac --corner $(CORNER)
