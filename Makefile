@@ -32,6 +32,7 @@ crossings: build
 	signoff run benches/study/crossings.toml || true
 	@test -f build/signoff/crossings/spec/table.md || { echo "crossings: no table, the run failed"; exit 1; }
 	cat build/signoff/crossings/spec/table.md
+	cat build/signoff/crossings/spec/values.csv
 
 sim: build
 	signoff sim signoff/igf.toml ac --corner $(CORNER)
