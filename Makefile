@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 CELLS := $(wildcard cells/igf_*.spice)
 CORNER ?= tt_3v3_27c
 
-.PHONY: all build gmid gm psrr-opamp sim test signoff check clean
+.PHONY: all build gmid gm psrr-opamp offset-sys sim test signoff check clean
 
 all: build
 
@@ -26,6 +26,9 @@ gm:
 
 psrr-opamp:
 	$(PYTHON) tools/psrr_opamp.py build/psrr_opamp
+
+offset-sys:
+	$(PYTHON) tools/offset_sys.py build/offset_sys
 
 sim: build
 	signoff sim signoff/igf.toml ac --corner $(CORNER)

@@ -1,15 +1,19 @@
-.subckt igf_output vdd vss nbias pbias gp gn fn2 fp2 out
-xmop out gp vdd vdd sg13_hv_pmos w=200u l=0.5u ng=20 ; pull-up, wide for 0.2 V vdsat at low idle
-xmon out gn vss vss sg13_hv_nmos w=80u l=0.5u ng=8 ; pull-down, wide for 0.2 V vdsat at low idle
+.subckt igf_output vdd vss nbias pbias gp gn fp2 out
 
-xmfp gn pab gp vdd sg13_hv_pmos w=18u l=0.5u ng=2 ; floating control, half the branch current at about 0.3 V overdrive
-xmfn gp nab gn vss sg13_hv_nmos w=8u l=0.5u ng=2 ; floating control, half the branch current at about 0.3 V overdrive
+* The output devices run at low current density so that they stay near saturation with
+* 0.2 V across them at the rail ends. Lower density costs output-stage gm, so the ft in
+* position b falls about 10% against a denser stage.
+xmop out gp vdd vdd sg13_hv_pmos w=300u l=0.5u ng=30 ; pull-up, about 0.2 uA/um idle, near saturation at 0.2 V with the 10 kohm load
+xmon out gn vss vss sg13_hv_nmos w=100u l=0.5u ng=10 ; pull-down, about 0.65 uA/um idle, near saturation at 0.2 V
 
-xmd1 pd1 pd1 vdd vdd sg13_hv_pmos w=80u l=0.5u ng=8 ; replica of xmop, about 125 uA idle at tt
-xmd2 pab pab pd1 vdd sg13_hv_pmos w=9u l=0.5u ng=1 ; replica of xmfp at 1/2
+xmfp gn pab gp vdd sg13_hv_pmos w=4.5u l=0.5u ng=1 ; floating control, half the branch current (I0/2) at the density of xmd2
+xmfn gp nab gn vss sg13_hv_nmos w=2u l=0.5u ng=1 ; floating control, half the branch current (I0/2) at the density of xmd4
+
+xmd1 pd1 pd1 vdd vdd sg13_hv_pmos w=360u l=0.5u ng=36 ; replica of xmop at 6/5, about 65 uA idle at tt
+xmd2 pab pab pd1 vdd sg13_hv_pmos w=9u l=0.5u ng=1 ; replica of xmfp at twice its width and current
 xmsp pab nbias vss vss sg13_hv_nmos w=10u l=2u ng=2 ; unit sink, I0
-xmd3 nd1 nd1 vss vss sg13_hv_nmos w=32u l=0.5u ng=8 ; replica of xmon, about 125 uA idle at tt
-xmd4 nab nab nd1 vss sg13_hv_nmos w=4u l=0.5u ng=1 ; replica of xmfn at 1/2
+xmd3 nd1 nd1 vss vss sg13_hv_nmos w=120u l=0.5u ng=30 ; replica of xmon at 6/5, about 65 uA idle at tt
+xmd4 nab nab nd1 vss sg13_hv_nmos w=4u l=0.5u ng=1 ; replica of xmfn at twice its width and current
 xmsn nab pbias vdd vdd sg13_hv_pmos w=30u l=2u ng=4 ; unit source, I0
 
 xccn out fp2 cap_cmim w=22.85u l=22.85u ; whole cc on the vss side, 0.79 pF
@@ -17,7 +21,7 @@ xccn out fp2 cap_cmim w=22.85u l=22.85u ; whole cc on the vss side, 0.79 pF
 * fp2 follows about 0.29 of the supply ripple through the summing stage's
 * self-bias, and xccn turns that into current at the output gates. xccd
 * injects the opposite current from vdd.
-xccd fp2 vdd cap_cmim w=18.2u l=18.2u ; 0.50 pF, cancels the ripple current of xccn
+xccd fp2 vdd cap_cmim w=12u l=12u ; 0.22 pF, cancels the ripple current of xccn
 
 xcw1 gp vss cparasitic c=20f
 xcw2 gn vss cparasitic c=20f

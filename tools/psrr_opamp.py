@@ -27,6 +27,8 @@ CMIM_AREA = 1.5
 CMIM_EDGE = 0.04
 
 CAP_LINE = re.compile(r"^(x\w+) out (fp2|fn2) cap_cmim w=([\d.]+)u l=([\d.]+)u.*$", re.M)
+OUTPUT_HEADER = re.compile(r"^\.subckt igf_output .* fp2 out$", re.M)
+OUTPUT_INSTANCE = re.compile(r"^xout .* fp2 out igf_output$", re.M)
 FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)", re.M)
 FIGURES = ["psrr_in_1mhz_db", "psrr_in_10mhz_db", "psrr_out_1mhz_db", "psrr_out_10mhz_db"]
 NODES = ["gp_vdd", "gn_vss", "fn1_vss", "fn2_vss", "fp1_vss", "fp2_vss", "ta_vdd", "midp_vss", "midn_vss",
@@ -59,7 +61,19 @@ def split_output(text, share):
     for line in new.values():
         if line:
             text = text.replace("\n.ends", f"\n{line}\n.ends", 1)
+    if share > 0:
+        text = add_fn2_port(text, OUTPUT_HEADER, "igf_output")
     return text, total
+
+
+def add_fn2_port(text, pattern, cell):
+    # igf_output has no fn2 port of its own, so a split case wires it in
+    match = pattern.search(text)
+    if not match:
+        raise RuntimeError(f"{cell}: no line matching {pattern.pattern!r}")
+    if " fn2 " in match.group(0):
+        return text
+    return text[:match.start()] + match.group(0).replace(" fp2 out", " fn2 fp2 out") + text[match.end():]
 
 
 def corner_deck(text, corner, celldir):
@@ -90,6 +104,12 @@ def simulate(corner, label, share, outdir):
             text, total = split_output(handle.read(), share)
         with open(path, "w") as handle:
             handle.write(text)
+        if share > 0:
+            path = os.path.join(celldir, "igf_opamp.spice")
+            with open(path) as handle:
+                text = add_fn2_port(handle.read(), OUTPUT_INSTANCE, "igf_opamp")
+            with open(path, "w") as handle:
+                handle.write(text)
     with open(DECK) as handle:
         text = corner_deck(handle.read(), corner, celldir)
     with open(os.path.join(work, "psrr_opamp.sp"), "w") as handle:
