@@ -3,16 +3,16 @@
 * The output devices run at low current density so that they stay near saturation with
 * 0.2 V across them at the rail ends. Lower density costs output-stage gm, so the ft in
 * position b falls about 10% against a denser stage.
-xmop out gp vdd vdd sg13_hv_pmos w=300u l=0.5u ng=30 ; pull-up, about 0.2 uA/um idle, near saturation at 0.2 V with the 10 kohm load
-xmon out gn vss vss sg13_hv_nmos w=100u l=0.5u ng=10 ; pull-down, about 0.65 uA/um idle, near saturation at 0.2 V
+xmop out gp vdd vdd sg13_hv_pmos w=340u l=0.5u ng=34 ; pull-up, about 0.2 uA/um idle, near saturation at 0.2 V with the 10 kohm load
+xmon out gn vss vss sg13_hv_nmos w=120u l=0.5u ng=12 ; pull-down, about 0.55 uA/um idle, near saturation at 0.2 V
 
 xmfp gn pab gp vdd sg13_hv_pmos w=4.5u l=0.5u ng=1 ; floating control, half the branch current (I0/2) at the density of xmd2
 xmfn gp nab gn vss sg13_hv_nmos w=2u l=0.5u ng=1 ; floating control, half the branch current (I0/2) at the density of xmd4
 
-xmd1 pd1 pd1 vdd vdd sg13_hv_pmos w=360u l=0.5u ng=36 ; replica of xmop at 6/5, about 65 uA idle at tt
+xmd1 pd1 pd1 vdd vdd sg13_hv_pmos w=408u l=0.5u ng=51 ; replica of xmop at 6/5, about 65 uA idle at tt
 xmd2 pab pab pd1 vdd sg13_hv_pmos w=9u l=0.5u ng=1 ; replica of xmfp at twice its width and current
 xmsp pab nbias vss vss sg13_hv_nmos w=10u l=2u ng=2 ; unit sink, I0
-xmd3 nd1 nd1 vss vss sg13_hv_nmos w=120u l=0.5u ng=30 ; replica of xmon at 6/5, about 65 uA idle at tt
+xmd3 nd1 nd1 vss vss sg13_hv_nmos w=144u l=0.5u ng=36 ; replica of xmon at 6/5, about 65 uA idle at tt
 xmd4 nab nab nd1 vss sg13_hv_nmos w=4u l=0.5u ng=1 ; replica of xmfn at twice its width and current
 xmsn nab pbias vdd vdd sg13_hv_pmos w=30u l=2u ng=4 ; unit source, I0
 
