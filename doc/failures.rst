@@ -153,3 +153,89 @@ PMOS, and gp and fn2 rise to 3.40 and 3.42 V. A clamp on fn2 alone can't close
 the case at ff_3v6_125c, because the normal fn2 there (3.11 V) is already
 3.34 V above a gate at -0.23 V. The fix needs drain cascodes on the input pairs
 or a lower folding node, and it is still open in ``signoff/pending``.
+
+Unity-gain frequency droop at the rail ends
+-------------------------------------------
+
+With the input stage of the first cut, the ft at 0.2 V from a rail still fell
+8 to 12% below the ft 0.6 V from that rail at ff_3v6_125c, while ``make gm``
+puts only 1 to 2% of that in the input stage. The output devices ran at about
+225 uA idle there, and the driving device carried 290 to 340 uA with 0.2 V
+across it (gm/gds 5 to 6.5). The open-loop gain read 10% low from 1 to 30 MHz,
+not only near ft: the output stage's gain and the triode gate-drain
+capacitance enter the cascode-compensated integrator directly. The summing
+cascodes were in triode at ff as well (gm/gds 3 to 7 in the middle of the
+range), because a source and a cascode must fit inside the output devices'
+gate-source voltage, which is 0.55 to 0.62 V at 125 C.
+
+The attempts below were read at ff_3v6_125c on a five-point copy of the ugf
+bench with working copies of the cells. Each gives the droop at 0.2 V against
+0.6 V from the same rail, bottom and top, for opamp A and then B.
+
+#. First cut, read on the full ugf bench: 8.4 and 10.2%, 9.2 and 12.1%.
+#. Output devices twice as wide at the same idle current: 7.6 and 9.1%,
+   6.6 and 9.3%, with the ft 9% lower at every common mode because the gate
+   capacitance grows with the width.
+#. Source and sink placement resistors shortened by a third for cascode
+   headroom: 7.0 and 8.9%, 8.2 and 11.3%.
+#. Idle current halved: 5.9 and 7.0%, 5.8 and 8.4%, with the ft of B 10%
+   lower in the middle of the range.
+#. Pull-up 1.5 and 2 times wider with the idle current halved and the
+   first-cut summing stage: the follower error at 3.0 V rose above the ugf
+   bench's 10 mV band.
+#. Summing stage at I0 per branch (below) with the first-cut output stage:
+   8.3 and 11.3%, 9.1 and 13.4%, with the ft of B 10% higher.
+#. The same with the idle current halved: 6.0 and 7.3%, 5.5 and 8.7%.
+#. Then the pull-up 1.5 times wider at the same idle current: 6.4 and 6.0%,
+   5.6 and 6.9%.
+#. Then the idle current at 5/6 of that: 5.2 and 4.8%, 3.8 and 4.8%, but the
+   phase margin of B fell to 58.8 deg at 2.3 V on the ugf bench, where the
+   hand-over bump raises ft and the summing mirror pole at ta and tb had
+   fallen to about 70 MHz.
+#. Smaller sources and sinks for the mirror pole, placement resistors for
+   cascode headroom, pull-up 340 um and pull-down 120 um: 4.8 and 4.4%, 3.1
+   and 4.5%, phase margin 65.2 deg at 2.3 V. The lone NMOS plateau of A fell 12%
+   against the first cut, because the floating control devices at I0/2 left
+   gp loosely tied to gn.
+#. Floating control devices and their replicas four times wider (kept):
+   4.5 and 4.4%, 1.6 and 4.5%. Sixteen times wider gained 1% more on the NMOS
+   plateau and cost B 4% of its ft in the middle, and a quarter of Cc
+   returned to fn2 moved the droop and the plateaus by less than 1%.
+
+The kept cut runs the output devices at about 65 uA idle at tt_3v3_27c
+(0.2 uA/um in the pull-up, 0.55 uA/um in the pull-down). Lower density costs
+output-stage gm, so B, whose large C1 puts the output pole near ft, loses
+about 10% of its ft in the middle of the range against the first cut.
+
+Summing stage offset and its mirror pole
+----------------------------------------
+
+The first cut's sources and sinks gave 3.2 mV of input-referred offset at one
+sigma at tt_3v3_27c with the input stage's mid-range gm of 0.28 mS (1.4 mV
+from the sources, 2.9 mV from the sinks), because each branch carried 4·I0 at
+0.3 V overdrive. The branch current is now about I0, with the floating control
+devices at I0/2 each and a resistor chain four times longer. A first sizing
+with 57 and 98 um2 gave 1.1 mV, but the self-biased mirror pole at ta and tb
+then fell from about 120 MHz to about 70 MHz and took 5 to 6 deg of phase
+margin at ft. Sources of 37 um2 and sinks of 64 um2 give 1.3 mV and a mirror
+pole near 100 MHz.
+
+Supply rejection after the summing rework
+-----------------------------------------
+
+With the branch current at I0 the share of supply ripple at fp2 changed, and
+the 0.50 pF cancelling capacitor from fp2 to vdd overcompensated. The filter
+read 38.5, 36.9 and 38.8 dB at 1 MHz and 19.96 dB at 10 MHz at ff_3v6_125c,
+against the stretch limit of 20 dB (``signoff sim signoff/igf.toml psrr`` at
+each corner). A sweep of that capacitor from 0.15 to 0.73 pF at the three
+corners put the best value at 0.22 pF.
+
+Operating point of the systematic offset deck
+---------------------------------------------
+
+The deck of ``make offset-sys`` first read the offset from an operating point
+with tightened tolerances. At ss_3v0_m40c the operating point failed gmin and
+source stepping and fell back to a transient, which the tool rejects, and a DC
+sweep of vdd fell back at most of its steps too. The figure now comes from a
+transient after a 1 us supply ramp, averaged over its last 5 us, with the
+reference current and the settling checked.
