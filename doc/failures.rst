@@ -215,10 +215,11 @@ sigma at tt_3v3_27c with the input stage's mid-range gm of 0.28 mS (1.4 mV
 from the sources, 2.9 mV from the sinks), because each branch carried 4·I0 at
 0.3 V overdrive. The branch current is now about I0, with the floating control
 devices at I0/2 each and a resistor chain four times longer. A first sizing
-with 57 and 98 um2 gave 1.1 mV, but the self-biased mirror pole at ta and tb
-then fell from about 120 MHz to about 70 MHz and took 5 to 6 deg of phase
-margin at ft. Sources of 37 um2 and sinks of 64 um2 give 1.3 mV and a mirror
-pole near 100 MHz.
+with 57 and 98 um2 gave 1.1 mV, but it moved the self-biased mirror pole at
+ta and tb from about 120 MHz to about 70 MHz (estimated from the operating
+point), and the phase margin of B read 58.8 deg at 2.3 V at ff_3v6_125c.
+Sources of 37 um2 and sinks of 64 um2 give 1.3 mV and an estimated mirror
+pole near 100 MHz, and the same point then read 62.6 deg.
 
 Supply rejection after the summing rework
 -----------------------------------------
