@@ -248,21 +248,23 @@ The rework for the rail ends lowers the ft of the lone NMOS pair's range
 against the lone PMOS pair's range by about 7% at every corner, on top of the
 tilt of the first cut. With the first cut's input stage, opamp A reads
 42.1 MHz at 2.7 V against 48.6 MHz at 0.6 V at tt_3v3_27c (44.7 against 47.8
-before), so its ugf variation grows from 24.0 to 31.4% at tt_3v3_27c and from
-17.4 to 27.2% at ss_3v0_m40c, while it falls from 44.7 to 40.0% at
-ff_3v6_125c (``signoff sim signoff/igf.toml ugf`` at each corner). The lone
+before). Its ugf variation grows from 24.0 to 31.4% at tt_3v3_27c and from
+17.4 to 27.2% at ss_3v0_m40c, and falls from 44.7 to 40.0% at ff_3v6_125c.
+The first figures come from the sign-off run of the first cut, the second
+from ``signoff sim signoff/igf.toml ugf`` at each corner on this cut. The lone
 NMOS pair's signal enters the output stage at gp, and the wide pull-up loads
 that path. These were read at tt_3v3_27c as the ratio of the ft at 2.7 V to
 the ft at 0.6 V for A:
 
 #. Pull-up at 200 um with the same idle current and a 160 um pull-down:
-   0.898, but the top droop at ff_3v6_125c grows past 5%.
+   0.898. It was not run at ff_3v6_125c, where a 200 um pull-up at a higher
+   idle current gave 7.3% of top droop (attempt 7 of the entry above).
 #. Pull-up at 280 um and pull-down at 160 um: 0.882, with 5.0 and 5.2% of
    top droop at ff_3v6_125c.
 #. Replica stage of the common-mode return back on inp and inn, or the
    first cut's return mirrors: no change.
-#. A 0.5 pF capacitor from ta to tb, so that the summing mirror works on both
-   gates above the resistor chain's corner: no change.
+#. A 0.5 pF capacitor from ta to tb, which ties the source and sink gates
+   together at ft: no change.
 #. The cancelling capacitor at fp2 back at 0.5 pF: every ft 5 to 7% higher
    and the same ratio.
 
