@@ -267,8 +267,14 @@ the ft at 0.6 V for A:
    together at ft: no change.
 #. The cancelling capacitor at fp2 back at 0.5 pF: every ft 5 to 7% higher
    and the same ratio.
+#. A 0.5 pF capacitor from gp to gn: 0.842.
+#. Summing branch current at 2·I0 with the same sources and sinks: 0.910.
+   The sources and sinks then give about 1.9 mV of offset (estimated from
+   the operating point), and devices large enough for 1.5 mV would bring the
+   mirror pole at ta and tb down to about 60 MHz.
 
-The kept cut has a ratio of 0.864 (0.935 in the first cut). The factor is
+The kept cut has a ratio of 0.864 (0.935 in the first cut), and most of the
+loss comes with the lower branch current of the summing stage. The factor is
 close to constant over the corners, so it can be taken out by the width ratio
 of the input pairs, which must then be centred on the ugf bench rather than on
 ``make gm``. This stays open with the ugf row.
