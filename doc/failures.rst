@@ -202,8 +202,8 @@ bench with working copies of the cells. Each gives the droop at 0.2 V against
    plateau and cost B 4% of its ft in the middle, and a quarter of Cc
    returned to fn2 moved the droop and the plateaus by less than 1%.
 
-The kept cut runs the output devices at about 65 uA idle at tt_3v3_27c
-(0.2 uA/um in the pull-up, 0.55 uA/um in the pull-down). Lower density costs
+The kept cut runs the output devices at about 60 uA idle at tt_3v3_27c
+(0.17 uA/um in the pull-up, 0.5 uA/um in the pull-down). Lower density costs
 output-stage gm, so B, whose large C1 puts the output pole near ft, loses
 about 10% of its ft in the middle of the range against the first cut.
 
