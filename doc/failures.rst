@@ -202,6 +202,12 @@ bench with working copies of the cells. Each gives the droop at 0.2 V against
    plateau and cost B 4% of its ft in the middle, and a quarter of Cc
    returned to fn2 moved the droop and the plateaus by less than 1%.
 
+On ``signoff sim signoff/igf.toml ugf`` the kept cut droops by 4.5 and 4.4%
+(A) and 1.6 and 4.5% (B) at ff_3v6_125c, by at most 2.1% at tt_3v3_27c and
+1.2% at ss_3v0_m40c, where the ft of B rises towards the lower rail instead.
+The input stage's own gm accounts for 1.3 to 2.1% of the droop at ff. The
+least phase margin is 64.1 deg (B at 2.275 V at ff_3v6_125c).
+
 The kept cut runs the output devices at about 60 uA idle at tt_3v3_27c
 (0.17 uA/um in the pull-up, 0.5 uA/um in the pull-down). Lower density costs
 output-stage gm, so B, whose large C1 puts the output pole near ft, loses
