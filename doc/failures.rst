@@ -274,6 +274,8 @@ the ft at 0.6 V for A:
 #. The cancelling capacitor at fp2 back at 0.5 pF: every ft 5 to 7% higher
    and the same ratio.
 #. A 0.5 pF capacitor from gp to gn: 0.842.
+#. Summing cascodes on the vdd side at 180 um: 0.832, and at 45 um: 0.843,
+   with the follower error at ff_3v6_125c above 7 mV near the top.
 #. Summing branch current at 2·I0 with the same sources and sinks: 0.910.
    The sources and sinks then give about 1.9 mV of offset (estimated from
    the operating point), and devices large enough for 1.5 mV would bring the
