@@ -72,6 +72,9 @@ def main():
         except (RuntimeError, subprocess.TimeoutExpired, ValueError) as error:
             sys.exit(f"offset_sys: {error}")
 
+    if any(value != value for value, _ in results.values()):
+        sys.exit("offset_sys: a figure is not a number")
+
     with open(os.path.join(outdir, "summary.csv"), "w") as handle:
         handle.write("corner,vos_sys_mv\n")
         for corner, (value, _) in results.items():
@@ -82,8 +85,6 @@ def main():
         print(f"{corner:<13} vos_sys_mv = {value:+.3f}   ({bias})")
     print(f"systematic offset, out - inp of one follower in position b, aim {AIM_MV:g} mV or less:"
           f" worst {worst:.3f} mV, {'met' if worst <= AIM_MV else 'not met'}")
-    if any(value != value for value, _ in results.values()):
-        sys.exit("offset_sys: a figure is not a number")
 
 
 if __name__ == "__main__":
