@@ -194,9 +194,8 @@ bench with working copies of the cells. Each gives the droop at 0.2 V against
    fallen to about 70 MHz.
 #. Smaller sources and sinks for the mirror pole, placement resistors for
    cascode headroom, pull-up 340 um and pull-down 120 um: 4.8 and 4.4%, 3.1
-   and 4.5%, phase margin 65.2 deg at 2.3 V. The lone NMOS plateau of A fell 12%
-   against the first cut, because the floating control devices at I0/2 left
-   gp loosely tied to gn.
+   and 4.5%, phase margin 65.2 deg at 2.3 V. The lone NMOS plateau of A fell
+   12% against the first cut (see the entry on that plateau below).
 #. Floating control devices and their replicas four times wider (kept):
    4.5 and 4.4%, 1.6 and 4.5%. Sixteen times wider gained 1% more on the NMOS
    plateau and cost B 4% of its ft in the middle, and a quarter of Cc
@@ -253,13 +252,15 @@ Lone NMOS plateau lowered by the output rework
 The rework for the rail ends lowers the ft of the lone NMOS pair's range
 against the lone PMOS pair's range by about 7% at every corner, on top of the
 tilt of the first cut. With the first cut's input stage, opamp A reads
-42.1 MHz at 2.7 V against 48.6 MHz at 0.6 V at tt_3v3_27c (44.7 against 47.8
-before). Its ugf variation grows from 24.0 to 31.4% at tt_3v3_27c and from
+42.1 MHz at 2.7 V against 48.6 MHz at 0.6 V at tt_3v3_27c, where the first
+cut read 44.7 MHz at 2.75 V against 47.8 MHz at 0.55 V on the five-point
+copy of the ugf bench. Its ugf variation grows from 24.0 to 31.4% at tt_3v3_27c and from
 17.4 to 27.2% at ss_3v0_m40c, and falls from 44.7 to 40.0% at ff_3v6_125c.
 The first figures come from the sign-off run of the first cut, the second
-from ``signoff sim signoff/igf.toml ugf`` at each corner on this cut. The lone
-NMOS pair's signal enters the output stage at gp, and the wide pull-up loads
-that path. These were read at tt_3v3_27c as the ratio of the ft at 2.7 V to
+from ``signoff sim signoff/igf.toml ugf`` at each corner on this cut. Two
+causes were found: the lower branch current of the summing stage, and the
+wide pull-up, which loads gp where the lone NMOS pair's signal enters the
+output stage. These were read at tt_3v3_27c as the ratio of the ft at 2.7 V to
 the ft at 0.6 V for A:
 
 #. Pull-up at 200 um with the same idle current and a 160 um pull-down:
@@ -281,8 +282,8 @@ the ft at 0.6 V for A:
    the operating point), and devices large enough for 1.5 mV would bring the
    mirror pole at ta and tb down to about 60 MHz.
 
-The kept cut has a ratio of 0.864 (0.935 in the first cut), and most of the
-loss comes with the lower branch current of the summing stage. The factor is
+The kept cut has a ratio of 0.864 against about 0.935 in the first cut. The
+factor is
 close to constant over the corners, so it can be taken out by the width ratio
 of the input pairs, which must then be centred on the ugf bench rather than on
 ``make gm``. This stays open with the ugf row.
