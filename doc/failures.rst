@@ -153,3 +153,137 @@ PMOS, and gp and fn2 rise to 3.40 and 3.42 V. A clamp on fn2 alone can't close
 the case at ff_3v6_125c, because the normal fn2 there (3.11 V) is already
 3.34 V above a gate at -0.23 V. The fix needs drain cascodes on the input pairs
 or a lower folding node, and it is still open in ``signoff/pending``.
+
+Unity-gain frequency droop at the rail ends
+-------------------------------------------
+
+With the input stage of the first cut, the ft at 0.2 V from a rail still fell
+8 to 12% below the ft 0.6 V from that rail at ff_3v6_125c, while ``make gm``
+puts only 1 to 2% of that in the input stage. The output devices ran at about
+225 uA idle there, and the driving device carried 290 to 340 uA with 0.2 V
+across it (gm/gds 5 to 6.5). The open-loop gain read 10% low from 1 to 30 MHz,
+not only near ft: the output stage's gain and the triode gate-drain
+capacitance enter the cascode-compensated integrator directly. The summing
+cascodes were in triode at ff as well (gm/gds 3 to 7 in the middle of the
+range), because a source and a cascode must fit inside the output devices'
+gate-source voltage, which is 0.55 to 0.62 V at 125 C.
+
+The attempts below were read at ff_3v6_125c on a five-point copy of the ugf
+bench with working copies of the cells. Each gives the droop at 0.2 V against
+0.6 V from the same rail, bottom and top, for opamp A and then B.
+
+#. First cut, read on the full ugf bench: 8.4 and 10.2%, 9.2 and 12.1%.
+#. Output devices twice as wide at the same idle current: 7.6 and 9.1%,
+   6.6 and 9.3%, with the ft 9% lower at every common mode because the gate
+   capacitance grows with the width.
+#. Source and sink placement resistors shortened by a third for cascode
+   headroom: 7.0 and 8.9%, 8.2 and 11.3%.
+#. Idle current halved: 5.9 and 7.0%, 5.8 and 8.4%, with the ft of B 10%
+   lower in the middle of the range.
+#. Pull-up 1.5 and 2 times wider with the idle current halved and the
+   first-cut summing stage: the follower error at 3.0 V rose above the ugf
+   bench's 10 mV band.
+#. Summing stage at I0 per branch (below) with the first-cut output stage:
+   8.3 and 11.3%, 9.1 and 13.4%, with the ft of B 10% higher.
+#. The same with the idle current halved: 6.0 and 7.3%, 5.5 and 8.7%.
+#. Then the pull-up 1.5 times wider at the same idle current: 6.4 and 6.0%,
+   5.6 and 6.9%.
+#. Then the idle current at 5/6 of that: 5.2 and 4.8%, 3.8 and 4.8%, but the
+   phase margin of B fell to 58.8 deg at 2.3 V on the ugf bench, where the
+   hand-over bump raises ft and the summing mirror pole at ta and tb had
+   fallen to about 70 MHz.
+#. Smaller sources and sinks for the mirror pole, placement resistors for
+   cascode headroom, pull-up 340 um and pull-down 120 um: 4.8 and 4.4%, 3.1
+   and 4.5%, phase margin 65.2 deg at 2.3 V. The lone NMOS plateau of A fell
+   12% against the first cut (see the entry on that plateau below).
+#. Floating control devices and their replicas four times wider (kept):
+   4.5 and 4.4%, 1.6 and 4.5%. Sixteen times wider gained 1% more on the NMOS
+   plateau and cost B 4% of its ft in the middle, and a quarter of Cc
+   returned to fn2 moved the droop and the plateaus by less than 1%.
+
+On ``signoff sim signoff/igf.toml ugf`` the kept cut droops by 4.5 and 4.4%
+(A) and 1.6 and 4.5% (B) at ff_3v6_125c, by at most 2.1% at tt_3v3_27c and
+1.2% at ss_3v0_m40c, where the ft of B rises towards the lower rail instead.
+The input stage's own gm accounts for 1.3 to 2.1% of the droop at ff. The
+least phase margin is 64.1 deg (B at 2.275 V at ff_3v6_125c).
+
+The kept cut runs the output devices at about 60 uA idle at tt_3v3_27c
+(0.17 uA/um in the pull-up, 0.5 uA/um in the pull-down). Lower density costs
+output-stage gm, so B, whose large C1 puts the output pole near ft, loses
+about 10% of its ft in the middle of the range against the first cut.
+
+Summing stage offset and its mirror pole
+----------------------------------------
+
+The first cut's sources and sinks gave 3.2 mV of input-referred offset at one
+sigma at tt_3v3_27c with the input stage's mid-range gm of 0.28 mS (1.4 mV
+from the sources, 2.9 mV from the sinks), because each branch carried 4·I0 at
+0.3 V overdrive. The branch current is now about I0, with the floating control
+devices at I0/2 each and a resistor chain four times longer. A first sizing
+with 57 and 98 um2 gave 1.1 mV, but it moved the self-biased mirror pole at
+ta and tb from about 120 MHz to about 70 MHz (estimated from the operating
+point), and the phase margin of B read 58.8 deg at 2.3 V at ff_3v6_125c.
+Sources of 37 um2 and sinks of 64 um2 give 1.3 mV and an estimated mirror
+pole near 100 MHz, and the same point then read 62.6 deg.
+
+Supply rejection after the summing rework
+-----------------------------------------
+
+With the branch current at I0 the share of supply ripple at fp2 changed, and
+the 0.50 pF cancelling capacitor from fp2 to vdd overcompensated. The filter
+read 38.5, 36.9 and 38.8 dB at 1 MHz and 19.96 dB at 10 MHz at ff_3v6_125c,
+against the stretch limit of 20 dB (``signoff sim signoff/igf.toml psrr`` at
+each corner). A sweep of that capacitor from 0.15 to 0.73 pF at the three
+corners put the best value at 0.22 pF.
+
+Operating point of the systematic offset deck
+---------------------------------------------
+
+The deck of ``make offset-sys`` first read the offset from an operating point
+with tightened tolerances. At ss_3v0_m40c the operating point failed gmin and
+source stepping and fell back to a transient, which the tool rejects, and a DC
+sweep of vdd fell back at most of its steps too. The figure now comes from a
+transient after a 1 us supply ramp, averaged over its last 5 us, with the
+reference current and the settling checked.
+
+Lone NMOS plateau lowered by the output rework
+----------------------------------------------
+
+The rework for the rail ends lowers the ft of the lone NMOS pair's range
+against the lone PMOS pair's range by about 7% at every corner, on top of the
+tilt of the first cut. With the first cut's input stage, opamp A reads
+42.1 MHz at 2.7 V against 48.6 MHz at 0.6 V at tt_3v3_27c, where the first
+cut read 44.7 MHz at 2.75 V against 47.8 MHz at 0.55 V on the five-point
+copy of the ugf bench. Its ugf variation grows from 24.0 to 31.4% at tt_3v3_27c and from
+17.4 to 27.2% at ss_3v0_m40c, and falls from 44.7 to 40.0% at ff_3v6_125c.
+The first figures come from the sign-off run of the first cut, the second
+from ``signoff sim signoff/igf.toml ugf`` at each corner on this cut. Two
+causes were found: the lower branch current of the summing stage, and the
+wide pull-up, which loads gp where the lone NMOS pair's signal enters the
+output stage. These were read at tt_3v3_27c as the ratio of the ft at 2.7 V to
+the ft at 0.6 V for A:
+
+#. Pull-up at 200 um with the same idle current and a 160 um pull-down:
+   0.898. It was not run at ff_3v6_125c, where a 200 um pull-up at a higher
+   idle current gave 7.3% of top droop (attempt 7 of the entry above).
+#. Pull-up at 280 um and pull-down at 160 um: 0.882, with 5.0 and 5.2% of
+   top droop at ff_3v6_125c.
+#. Replica stage of the common-mode return back on inp and inn, or the
+   first cut's return mirrors: no change.
+#. A 0.5 pF capacitor from ta to tb, which ties the source and sink gates
+   together at ft: no change.
+#. The cancelling capacitor at fp2 back at 0.5 pF: every ft 5 to 7% higher
+   and the same ratio.
+#. A 0.5 pF capacitor from gp to gn: 0.842.
+#. Summing cascodes on the vdd side at 180 um: 0.832, and at 45 um: 0.843,
+   with the follower error at ff_3v6_125c above 7 mV near the top.
+#. Summing branch current at 2·I0 with the same sources and sinks: 0.910.
+   The sources and sinks then give about 1.9 mV of offset (estimated from
+   the operating point), and devices large enough for 1.5 mV would bring the
+   mirror pole at ta and tb down to about 60 MHz.
+
+The kept cut has a ratio of 0.864 against about 0.935 in the first cut. The
+factor is
+close to constant over the corners, so it can be taken out by the width ratio
+of the input pairs, which must then be centred on the ugf bench rather than on
+``make gm``. This stays open with the ugf row.
