@@ -70,6 +70,24 @@ def spread(vcm, gm, low, high):
     return values.max(), values.min(), 100.0 * (values.max() - values.min()) / values.min()
 
 
+def regions(vcm, ntail, ptail, vdd):
+    # a pair counts as off below 1% of its middle tail, and both as on within 3% of it
+    inside = (vcm >= 0.2 - 1e-9) & (vcm <= vdd - 0.2 + 1e-9)
+    centre = int(np.argmin(np.abs(vcm - vdd / 2)))
+    nmid, pmid = ntail[centre], ptail[centre]
+    if nmid <= 0 or pmid <= 0:
+        raise RuntimeError("a tail carries no current at vdd/2, stage not biased")
+    plone = inside & (ntail < 0.01 * nmid)
+    nlone = inside & (ptail < 0.01 * pmid)
+    both = inside & (np.abs(ntail / nmid - 1) < 0.03) & (np.abs(ptail / pmid - 1) < 0.03)
+    if not plone.any() or not nlone.any() or not both.any():
+        raise RuntimeError("no lone-pair plateau or no middle inside 0.2 V to vdd-0.2 V")
+    first, last = np.flatnonzero(both)[[0, -1]]
+    low = inside & (vcm > vcm[plone].max()) & (vcm < vcm[first])
+    high = inside & (vcm > vcm[last]) & (vcm < vcm[nlone].min())
+    return plone, nlone, both, low, high
+
+
 def summarise(corner, data, outdir):
     vdd = CORNERS[corner][3]
     vcm, gm = data[:, 0], data[:, 1]
@@ -83,14 +101,34 @@ def summarise(corner, data, outdir):
     narrow = spread(vcm, gm, vdd / 2 - 1.0, vdd / 2 + 1.0)
     if wide[1] <= 0:
         raise RuntimeError(f"{corner}: gm not positive over the range, stage not biased")
+    try:
+        plone, nlone, both, low, high = regions(vcm, table[:, 2], table[:, 3], vdd)
+    except RuntimeError as error:
+        raise RuntimeError(f"{corner}: {error}") from None
+    middle = np.median(gm[both])
+
+    def percent(value):
+        return 100.0 * value / middle
+
     row = {"corner": corner, "gm_max_ms": wide[0] * 1e3, "gm_min_ms": wide[1] * 1e3,
            "var_pct": wide[2], "gm_max_thd_ms": narrow[0] * 1e3,
-           "gm_min_thd_ms": narrow[1] * 1e3, "var_thd_pct": narrow[2]}
+           "gm_min_thd_ms": narrow[1] * 1e3, "var_thd_pct": narrow[2],
+           "middle_ms": middle * 1e3,
+           "plateau_p_pct": percent(np.median(gm[plone])),
+           "plateau_n_pct": percent(np.median(gm[nlone]))}
+
+    # a hand-over too narrow to leave a point between plateau and middle reads as no bump
+    for label, window in (("low", low), ("high", high)):
+        values = gm[window] if window.any() else np.array([middle])
+        row[f"bump_{label}_pct"] = percent(values.max())
+        row[f"dip_{label}_pct"] = percent(values.min())
     for label, level in (("low", 0.2), ("mid", vdd / 2), ("high", vdd - 0.2)):
         index = int(np.argmin(np.abs(vcm - level)))
         row[f"gm_{label}_ms"] = gm[index] * 1e3
         row[f"ntail_{label}_ua"] = table[index, 2]
         row[f"ptail_{label}_ua"] = table[index, 3]
+    row["rail_low_pct"] = percent(row["gm_low_ms"] / 1e3)
+    row["rail_high_pct"] = percent(row["gm_high_ms"] / 1e3)
     row["aims_met"] = "yes" if wide[2] <= AIM_WIDE and narrow[2] <= AIM_THD else "no"
     return row
 
@@ -129,6 +167,18 @@ def main():
               f" {row['aims_met']}")
     print(f"gm in mS, var over 0.2 V to vdd-0.2 V (aim {AIM_WIDE:g}%),"
           f" var thd over vdd/2 +-1 V (aim {AIM_THD:g}%)")
+    print()
+
+    print(f"{'corner':<13} {'middle':>7} {'p alone':>8} {'n alone':>8} {'low max/min':>12}"
+          f" {'high max/min':>13} {'0.2 V':>6} {'vdd-0.2':>8}")
+    for row in rows:
+        low = f"{row['bump_low_pct']:.1f}/{row['dip_low_pct']:.1f}"
+        high = f"{row['bump_high_pct']:.1f}/{row['dip_high_pct']:.1f}"
+        print(f"{row['corner']:<13} {row['middle_ms']:7.4f} {row['plateau_p_pct']:8.1f}"
+              f" {row['plateau_n_pct']:8.1f} {low:>12} {high:>13} {row['rail_low_pct']:6.1f}"
+              f" {row['rail_high_pct']:8.1f}")
+    print("middle in mS, the rest in % of the middle: lone-pair plateaus, largest and least gm"
+          " in each hand-over, gm at the rail ends")
 
 
 if __name__ == "__main__":

@@ -17,7 +17,7 @@ CORNERS = {
     "ss_3v0_m40c": ("mos_ss", -40),
     "ff_3v6_125c": ("mos_ff", 125),
 }
-LENGTHS = [0.5, 1.0, 2.0, 4.0]
+LENGTHS = [0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0]
 WIDTH = 10.0
 FINGERS = 2
 VDS = 1.0
