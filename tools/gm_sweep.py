@@ -1,8 +1,12 @@
 #!/usr/bin/env python3
 """Sweep the input stage's gm over common mode at every locked corner.
 
-usage: python3 tools/gm_sweep.py [OUTDIR]   (default build/gm)
+usage: python3 tools/gm_sweep.py [OUTDIR] [--ugf FOLDER]   (default build/gm)
+
+With --ugf, the per-point files of a ugf bench run (FOLDER/CORNER/ugf_a_N.txt) are
+read too, and each opamp's ft is split into the same regions as the gm.
 """
+import argparse
 import concurrent.futures
 import os
 import re
@@ -14,6 +18,10 @@ import numpy as np
 from kit import CORNERS, corner_rules, prepare
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from measure.data import MeasureError  # noqa: E402
+from measure.ugf import measure_point  # noqa: E402
+
 DECK = os.path.join(ROOT, "benches", "study", "gm.sp")
 CELL = os.path.join(ROOT, "cells", "igf_input.spice")
 BIAS = os.path.join(ROOT, "cells", "igf_bias.spice")
@@ -106,6 +114,7 @@ def summarise(corner, data, outdir):
     except RuntimeError as error:
         raise RuntimeError(f"{corner}: {error}") from None
     middle = np.median(gm[both])
+    edges = (vcm[plone].max(), vcm[both].min(), vcm[both].max(), vcm[nlone].min())
 
     def percent(value):
         return 100.0 * value / middle
@@ -130,11 +139,64 @@ def summarise(corner, data, outdir):
     row["rail_low_pct"] = percent(row["gm_low_ms"] / 1e3)
     row["rail_high_pct"] = percent(row["gm_high_ms"] / 1e3)
     row["aims_met"] = "yes" if wide[2] <= AIM_WIDE and narrow[2] <= AIM_THD else "no"
-    return row
+    return row, edges
+
+
+def split_ft(folder, position, edges, vdd):
+    points = []
+    index = 0
+    while os.path.exists(os.path.join(folder, f"ugf_{position}_{index}.txt")):
+        points.append(measure_point(os.path.join(folder, f"ugf_{position}_{index}.txt"))[:2])
+        index += 1
+    if len(points) < 3:
+        raise MeasureError(f"{folder}: fewer than three ugf points for position {position}")
+    vcm, ft = np.array(points).T
+    plone, first, last, nlone = edges
+    inner = np.abs(vcm - vdd / 2) <= 1.0 + 1e-6
+    middle = np.median(ft[(vcm >= first - 1e-6) & (vcm <= last + 1e-6)])
+    low = ft[(vcm > plone) & (vcm < first)]
+    high = ft[(vcm > last) & (vcm < nlone)]
+    return {
+        "middle_mhz": middle / 1e6,
+        "plateau_p_pct": 100 * np.median(ft[vcm <= plone + 1e-6]) / middle,
+        "plateau_n_pct": 100 * np.median(ft[vcm >= nlone - 1e-6]) / middle,
+        "bump_low_pct": 100 * (low.max() if len(low) else middle) / middle,
+        "bump_high_pct": 100 * (high.max() if len(high) else middle) / middle,
+        "rail_low_pct": 100 * ft[0] / middle,
+        "rail_high_pct": 100 * ft[-1] / middle,
+        "min_mhz": ft.min() / 1e6,
+        "var_pct": 100 * (ft.max() - ft.min()) / ft.min(),
+        "var_thd_pct": 100 * (ft[inner].max() - ft[inner].min()) / ft[inner].min(),
+    }
+
+
+def print_ft(ugf, edges):
+    print()
+    print(f"{'corner':<13} pos {'middle':>7} {'p alone':>8} {'n alone':>8} {'low max':>8}"
+          f" {'high max':>9} {'0.2 V':>6} {'vdd-0.2':>8} {'min':>6} {'var %':>6} {'var thd %':>9}")
+    for corner in CORNERS:
+        folder = os.path.join(ugf, corner)
+        if not os.path.isdir(folder):
+            print(f"{corner:<13} no ugf run in {folder}")
+            continue
+        for position in ("a", "b"):
+            try:
+                row = split_ft(folder, position, edges[corner], CORNERS[corner][3])
+            except MeasureError as error:
+                sys.exit(f"gm_sweep: {error}")
+            print(f"{corner:<13} {position:>3} {row['middle_mhz']:7.1f} {row['plateau_p_pct']:8.1f}"
+                  f" {row['plateau_n_pct']:8.1f} {row['bump_low_pct']:8.1f} {row['bump_high_pct']:9.1f}"
+                  f" {row['rail_low_pct']:6.1f} {row['rail_high_pct']:8.1f} {row['min_mhz']:6.1f}"
+                  f" {row['var_pct']:6.1f} {row['var_thd_pct']:9.1f}")
+    print("ft in MHz, the rest in % of the middle, regions taken from the gm sweep of the same corner")
 
 
 def main():
-    outdir = os.path.abspath(sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "gm"))
+    parser = argparse.ArgumentParser(prog="tools/gm_sweep.py")
+    parser.add_argument("outdir", nargs="?", default=os.path.join(ROOT, "build", "gm"))
+    parser.add_argument("--ugf", help="folder that holds a ugf bench run per corner")
+    args = parser.parse_args()
+    outdir = os.path.abspath(args.outdir)
     os.makedirs(outdir, exist_ok=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         jobs = {corner: pool.submit(simulate, corner, outdir) for corner in CORNERS}
@@ -144,9 +206,11 @@ def main():
             sys.exit(f"gm_sweep: {error}")
 
     rows = []
+    edges = {}
     for corner, data in results.items():
         try:
-            rows.append(summarise(corner, data, outdir))
+            row, edges[corner] = summarise(corner, data, outdir)
+            rows.append(row)
         except RuntimeError as error:
             sys.exit(f"gm_sweep: {error}")
 
@@ -179,6 +243,8 @@ def main():
               f" {row['rail_high_pct']:8.1f}")
     print("middle in mS, the rest in % of the middle: lone-pair plateaus, largest and least gm"
           " in each hand-over, gm at the rail ends")
+    if args.ugf:
+        print_ft(os.path.abspath(args.ugf), edges)
 
 
 if __name__ == "__main__":
