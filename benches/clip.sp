@@ -19,12 +19,11 @@ let error_a = abs(v(xf.outa) - v(in))
 let error_b = abs(v(out) - v(in))
 meas tran recover_a max error_a from=23u to=24u
 meas tran recover_b max error_b from=23u to=24u
-if not (recover_a <= 0.01)
-  echo "error: follower a did not recover from the rails"
-  quit 1
-end
-if not (recover_b <= 0.01)
-  echo "error: follower b did not recover from the rails"
+* a failed measure reads as false in a condition, so the error is the else branch
+if recover_a <= 0.01 and recover_b <= 0.01
+  echo "both followers recovered from the rails"
+else
+  echo "error: a follower did not recover from the rails"
   quit 1
 end
 .endc

@@ -153,3 +153,83 @@ PMOS, and gp and fn2 rise to 3.40 and 3.42 V. A clamp on fn2 alone can't close
 the case at ff_3v6_125c, because the normal fn2 there (3.11 V) is already
 3.34 V above a gate at -0.23 V. The fix needs drain cascodes on the input pairs
 or a lower folding node, and it is still open in ``signoff/pending``.
+
+The replica stage of the common-mode return sees the same stress. Its folding
+node is a diode that carries no current while its NMOS pair is off, so it
+floats up to vdd: 3.56 V above inpb on a scratch copy of the clip deck and
+3.4 V above inp at a common mode of 0.2 V at ff_3v6_125c. Its PMOS side reads
+3.54 V in the same run.
+
+A clamp enabled by the pair's own switch current was tried on scratch copies
+of igf_input. At ff_3v6_125c the normal fn2 sits at 3.155 V at a common mode of
+0.2 V, where the NMOS pair is already off and the clamp is enabled, so the
+clamp may conduct only above fn2 - inp = 2.96 V there and must hold
+fn2 - inp = 3.27 V in clipping while it sinks the whole summing branch
+(217 uA). The window is 0.31 V. The following were tried, each on the clip
+bench (``signoff sim signoff/igf.toml clip``, schematic) unless noted:
+
+#. A PMOS clamp from each folding node with its gate on csp plus a PMOS
+   follower's drop: csp moves 0.14 V against inp between the rail end and
+   clipping, which leaves a window of 0.18 V. fn2 - inpb read 3.43 V at ff
+   and 3.39 V at tt on a scratch copy of the clip deck.
+#. A level built on inp by a PMOS diode and a PMOS follower fed by a copy of
+   the switch current, a detector against it and a 1:50 mirror into a sink on
+   each folding node: with the switch off the level fell to inp + 0.6 V, the
+   detectors turned on in the middle of the range and latched opamp A with its
+   output at vdd.
+#. The same with a standing tenth of I0 in the level and a limiter carrying
+   the switch current: no latch, and fn2 - inpb read 3.41 V at ff and
+   3.39 V at tt on the scratch copy. The NMOS follower of the PMOS side
+   then saw 3.54 V gate-drain itself, because its drain rose to vdd while inp
+   sat at -0.25 V, so each follower drain got its own keeper current.
+#. Level devices 7 um wide and a 1:100 mirror: 3.31 V at ff and 3.36 V at
+   tt, with 7 uA and 4 uA of leak from fn2 and fn1 at a common mode of 0.2 V
+   at ff, which moved the output by 17 mV.
+#. Level devices 8 um wide: 3.33 V at ff and 3.29 V at tt, but the clamp
+   leaked 17 uA from fn2 and 11 uA from fn1 at a common mode of 0.2 V at ff
+   and moved the output by 36 mV.
+#. One mirror for both folding nodes, so that the leak is common-mode: 48 uA
+   from each node at 0.2 V at ff, and 3.35 V at ff, 3.33 V at tt.
+#. Level devices 6 um wide, separate mirrors: 0.35 uA of leak at ff and
+   1.3 mV at the output, 3.42 V at ff and 3.39 V at tt. The ugf bench at ff
+   with the clamp of attempt 3 read 50.20 and 41.59 MHz for A at 0.2 V and
+   3.4 V (50.37 and 41.67 MHz without it), and 36.32 and 31.55 MHz for B
+   (36.56 and 31.72 MHz). A standalone operating point of the inp
+   capacitance bench then failed at 0.35 V at tt.
+
+In clipping the replica's clamp current flows through the return's diodes and
+is mirrored into both folding nodes, so the main clamp must sink it as well.
+At tt the detector is too slow for the 8 ns step of fn2 that follows the
+collapse of the right branch. No clamp is in the cell, and the row stays open.
+A clamp whose level tracks temperature more steeply than two gate-source drops
+(for instance a share of the level across an rppd resistor carrying the
+switch current), or drain cascodes biased from inp, are the next candidates.
+
+Transient operating points taken as solutions
+---------------------------------------------
+
+When Newton, gmin stepping and source stepping all fail, this ngspice
+(ngspice-45) runs a transient of 10 us in 100 ns steps and takes its end as the
+operating point. It reports that only as two notes on stderr (``Note:
+Transient op started`` and ``Note: Transient op finished successfully``) and
+exits with status 0. With the fallback turned off (``optran 1 1 1 0 10u 0`` in
+the control block, a step of 0), 3 of the 30 offset samples and 1 of the 5 THD
+samples at tt_3v3_27c had no operating point: source stepping stopped at
+vdd = 2.2 V. Nodesets on both summing stages and output controls only moved
+the failures to other samples, and raising the DC iteration limits
+(``itl1=1000 itl2=500``) let those converge as well. The offset, THD and inp capacitance benches and the bias check of the
+ac, psrr and noise benches now turn the fallback off and stop with an error
+when no operating point exists.
+
+ngspice reads a condition on a missing vector as false. A check written as
+``if not (iref_ua >= 20)`` therefore passed when the operating point had
+failed, and the offset bench then printed ``vos_mv =`` with no number. The
+checks are now written with the error in the ``else`` branch.
+
+Operating points from scratch across common mode
+------------------------------------------------
+
+The inp capacitance bench first stepped the common mode with ``alter`` and
+found each operating point from scratch. At ss_3v0_m40c the point at 0.225 V
+failed gmin and source stepping. It now follows the ugf bench: a DC sweep
+gives every point its nodesets.
