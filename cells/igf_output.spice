@@ -15,7 +15,7 @@ xmd3 nd1 nd1 vss vss sg13_hv_nmos w=36u l=0.5u ng=9 ; replica of xmon at 3/10, a
 xmd4 nab nab nd1 vss sg13_hv_nmos w=16u l=0.5u ng=2 ; replica of xmfn at twice its width and current
 xmsn nab pbias vdd vdd sg13_hv_pmos w=30u l=2u ng=4 ; unit source, I0
 
-xccn out fp2 cap_cmim w=25u l=25u ; whole cc on the vss side, 0.95 pF
+xccn out fp2 cap_cmim w=26u l=26u ; whole cc on the vss side, 1.02 pF
 
 * fp2 follows about 0.13 of the supply ripple through the summing stage's
 * self-bias, and xccn turns that into current at the output gates. xccd
