@@ -1,14 +1,8 @@
 * operating point of the whole filter as xf, checked before the deck's own block
 * runs its analysis: a dead reference or a follower off its input voids the run
-.nodeset v(xf.nbias)=1.0 v(xf.pbias)={vdd-1.08}
-.nodeset v(xf.xopa.fn1)={vdd-0.37} v(xf.xopa.fn2)={vdd-0.37} v(xf.xopa.gp)={vdd-0.72}
-.nodeset v(xf.xopa.xsum.ta)={vdd-0.97} v(xf.xopa.xsum.midp)={vdd-1.29}
-.nodeset v(xf.xopa.fp1)=0.38 v(xf.xopa.fp2)=0.38 v(xf.xopa.gn)=0.71
-.nodeset v(xf.xopa.xsum.tb)=0.85 v(xf.xopa.xsum.midn)=1.19
-.nodeset v(xf.xopb.fn1)={vdd-0.37} v(xf.xopb.fn2)={vdd-0.37} v(xf.xopb.gp)={vdd-0.72}
-.nodeset v(xf.xopb.xsum.ta)={vdd-0.97} v(xf.xopb.xsum.midp)={vdd-1.29}
-.nodeset v(xf.xopb.fp1)=0.38 v(xf.xopb.fp2)=0.38 v(xf.xopb.gn)=0.71
-.nodeset v(xf.xopb.xsum.tb)=0.85 v(xf.xopb.xsum.midn)=1.19
+* every node of the filter starts near its operating point at the corner, which Newton
+* needs in some mismatch samples at ss_3v0_m40c
+.include $ROOT/benches/nodesets.inc
 .option itl1=1000 itl2=500
 
 .control

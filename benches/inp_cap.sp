@@ -20,10 +20,10 @@ xcwo out 0 cparasitic c=40f
 .nodeset v(nbias)=1.0 v(pbias)={vdd-1.08}
 * the sweep's first point starts the self-biased summing stage and the output control
 * near their typical levels, and the points take their nodesets from the sweep
-.nodeset v(xopb.fn1)={vdd-0.37} v(xopb.fn2)={vdd-0.37} v(xopb.gp)={vdd-0.72}
-.nodeset v(xopb.xsum.ta)={vdd-0.97} v(xopb.xsum.midp)={vdd-1.29}
-.nodeset v(xopb.fp1)=0.38 v(xopb.fp2)=0.38 v(xopb.gn)=0.71
-.nodeset v(xopb.xsum.tb)=0.85 v(xopb.xsum.midn)=1.19
+.nodeset v(xopb.fn1)={vdd-0.30} v(xopb.fn2)={vdd-0.30} v(xopb.gp)={vdd-0.64}
+.nodeset v(xopb.xsum.ta)={vdd-0.96} v(xopb.xsum.midp)={vdd-1.12}
+.nodeset v(xopb.fp1)=0.33 v(xopb.fp2)=0.33 v(xopb.gn)=0.65
+.nodeset v(xopb.xsum.tb)=0.91 v(xopb.xsum.midn)=1.10
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .control

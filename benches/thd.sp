@@ -8,17 +8,9 @@ xf vdd 0 in out igf_lpf
 vmid mid 0 {vdd/2}
 rload out mid 10k
 cload out 0 5p
-.nodeset v(xf.nbias)=1.0 v(xf.pbias)={vdd-1.08}
-* the self-biased summing stages and the output control start near their typical levels,
-* which Newton needs in some mismatch samples
-.nodeset v(xf.xopa.fn1)={vdd-0.37} v(xf.xopa.fn2)={vdd-0.37} v(xf.xopa.gp)={vdd-0.72}
-.nodeset v(xf.xopa.xsum.ta)={vdd-0.97} v(xf.xopa.xsum.midp)={vdd-1.29}
-.nodeset v(xf.xopa.fp1)=0.38 v(xf.xopa.fp2)=0.38 v(xf.xopa.gn)=0.71
-.nodeset v(xf.xopa.xsum.tb)=0.85 v(xf.xopa.xsum.midn)=1.19
-.nodeset v(xf.xopb.fn1)={vdd-0.37} v(xf.xopb.fn2)={vdd-0.37} v(xf.xopb.gp)={vdd-0.72}
-.nodeset v(xf.xopb.xsum.ta)={vdd-0.97} v(xf.xopb.xsum.midp)={vdd-1.29}
-.nodeset v(xf.xopb.fp1)=0.38 v(xf.xopb.fp2)=0.38 v(xf.xopb.gn)=0.71
-.nodeset v(xf.xopb.xsum.tb)=0.85 v(xf.xopb.xsum.midn)=1.19
+* every node of the filter starts near its operating point at the corner, which Newton
+* needs in some mismatch samples at ss_3v0_m40c
+.include $ROOT/benches/nodesets.inc
 
 .option method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7 itl1=1000 itl2=500
 .control

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Systematic offset of one opamp as a follower in position b, at every locked corner,
-from the nominal models (no mismatch), settled after a 1 us supply ramp.
+from the nominal models (no mismatch), at an operating point found by Newton.
 
 usage: python3 tools/offset_sys.py [OUTDIR]   (default build/offset_sys)
 """
@@ -15,14 +15,36 @@ from kit import CORNERS, corner_rules, prepare
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "study", "offset_sys.sp")
+NODESETS = os.path.join(ROOT, "benches", "nodesets.inc")
 CELLS = ["igf_bias", "igf_opamp", "igf_input", "igf_summing", "igf_output", "igf_lpf"]
 AIM_MV = 1.5
 
 FIGURE = re.compile(r"^vos_sys_mv = (\S+)$", re.M)
 BIAS = re.compile(r"^bias check: .*$", re.M)
+NEWTON = re.compile(r"^operating point by Newton$", re.M)
+
+# the filter's names for this deck's opamp, its network and the bias
+RENAMES = [("xf.xopb.", "xop."), ("xf.xrcb.", "xrc."), ("xf.xbias.", "xbias."), ("xf.inpb", "inp"),
+           ("xf.nbias", "nbias"), ("xf.pbias", "pbias"), ("out", "out")]
+NODESET = re.compile(r"^\.nodeset v\(([^)]+)\)=(.+)$")
 
 # an operating point that fell back to a transient can be a dead or metastable state
 FALLBACK = re.compile(r"transient op", re.I)
+
+
+def follower_nodesets():
+    lines = []
+    with open(NODESETS) as handle:
+        for line in handle:
+            match = NODESET.match(line.strip())
+            if not match:
+                continue
+            for old, new in RENAMES:
+                if match.group(1) == old or (old.endswith(".") and match.group(1).startswith(old)):
+                    lines.append(f".nodeset v({new}{match.group(1)[len(old):]})={match.group(2)}")
+    if len(lines) < 20:
+        raise RuntimeError(f"only {len(lines)} nodesets of the follower found in {NODESETS}")
+    return "\n".join(lines) + "\n"
 
 
 def corner_deck(text, corner):
@@ -44,6 +66,8 @@ def simulate(corner, outdir):
         text = corner_deck(handle.read(), corner)
     with open(os.path.join(work, "offset_sys.sp"), "w") as handle:
         handle.write(text)
+    with open(os.path.join(work, "nodesets.inc"), "w") as handle:
+        handle.write(follower_nodesets())
     environment = prepare(work)
     result = subprocess.run(["ngspice", "-b", "offset_sys.sp"], cwd=work, env=environment, capture_output=True,
                             text=True, timeout=900)
@@ -52,8 +76,8 @@ def simulate(corner, outdir):
         handle.write(log)
     if result.returncode != 0 or re.search(r"^error", log, re.M | re.I):
         raise RuntimeError(f"{corner}: run failed, see {work}/ngspice.log")
-    if FALLBACK.search(log):
-        raise RuntimeError(f"{corner}: the operating point did not converge directly, see {work}/ngspice.log")
+    if FALLBACK.search(log) or not NEWTON.search(log):
+        raise RuntimeError(f"{corner}: no operating point by Newton, see {work}/ngspice.log")
     figures = FIGURE.findall(log)
     if len(figures) != 1:
         raise RuntimeError(f"{corner}: expected one vos_sys_mv line in {work}/ngspice.log, found {len(figures)}")

@@ -1,0 +1,90 @@
+import glob
+import os
+import re
+import sys
+
+import pytest
+
+from synth import ROOT
+
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import offset_sys  # noqa: E402
+
+NODESET = re.compile(r"^\.nodeset v\(([^)]+)\)=\{(\S+)\}$")
+FILTER_DECKS = ["offset.sp", "thd.sp", "bias_check.inc"]
+
+
+def subcircuits():
+    cells = {}
+    for path in glob.glob(os.path.join(ROOT, "cells", "*.spice")):
+        name = None
+        with open(path) as handle:
+            for line in handle:
+                words = line.split(";")[0].split()
+                if not words or words[0].startswith("*"):
+                    continue
+                if words[0].lower() == ".subckt":
+                    name = words[1]
+                    cells[name] = {"nodes": set(words[2:]), "instances": {}}
+                elif words[0].lower() == ".ends":
+                    name = None
+                elif name and words[0].lower().startswith("x"):
+                    pins = [word for word in words[1:] if "=" not in word]
+                    cells[name]["nodes"].update(pins[:-1])
+                    cells[name]["instances"][words[0]] = pins[-1]
+    return cells
+
+
+def nodesets():
+    with open(os.path.join(ROOT, "benches", "nodesets.inc")) as handle:
+        return [NODESET.match(line.strip()) for line in handle if line.startswith(".nodeset")]
+
+
+def test_every_nodeset_line_reads():
+    lines = nodesets()
+    assert len(lines) > 50
+    assert all(lines)
+
+
+@pytest.mark.parametrize("match", nodesets(), ids=lambda match: match.group(1) if match else "unread")
+def test_nodeset_names_a_node_of_the_cells(match):
+    cells = subcircuits()
+    path = match.group(1).split(".")
+    if path == ["out"]:
+        return
+    assert path[0] == "xf"
+    cell = "igf_lpf"
+    for instance in path[1:-1]:
+        assert instance in cells[cell]["instances"], f"{cell} has no {instance}"
+        cell = cells[cell]["instances"][instance]
+        assert cell in cells, f"{instance} is a kit device, not a cell"
+    assert path[-1] in cells[cell]["nodes"], f"{cell} has no node {path[-1]}"
+
+
+def test_nodeset_values_are_near_the_supply_range():
+    for match in nodesets():
+        value = eval(match.group(2), {"vdd": 3.0})
+        assert -0.05 <= value <= 3.05, match.group(0)
+
+
+@pytest.mark.parametrize("deck", FILTER_DECKS)
+def test_filter_decks_take_the_nodesets(deck):
+    with open(os.path.join(ROOT, "benches", deck)) as handle:
+        text = handle.read()
+    assert ".include $ROOT/benches/nodesets.inc" in text
+    assert not re.search(r"^\.nodeset", text, re.M)
+    assert "optran 1 1 1 0 10u 0" in text
+
+
+def test_filter_decks_name_the_filter_xf():
+    for deck in ["offset.sp", "thd.sp", "noise.sp", "ac.sp", "psrr.sp"]:
+        with open(os.path.join(ROOT, "benches", deck)) as handle:
+            assert re.search(r"^xf vdd 0 in out igf_lpf$", handle.read(), re.M), deck
+
+
+def test_follower_nodesets_use_the_study_deck_names():
+    lines = offset_sys.follower_nodesets().splitlines()
+    names = [re.match(r"\.nodeset v\(([^)]+)\)", line).group(1) for line in lines]
+    assert not any(name.startswith("xf.") for name in names)
+    assert {"inp", "out", "nbias", "pbias", "xop.fn1", "xop.xsum.ta", "xrc.mid", "xbias.source"} <= set(names)
+    assert not any(name.startswith(("xopa", "xop.xop")) for name in names)
