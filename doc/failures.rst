@@ -410,3 +410,103 @@ plateaus were centred again. The ugf bench at typical read 14.4/12.8% against
 8.2/6.1% before, and the phase margin fell to 48.7 deg. The output stage lost
 ft near the rails at the higher current (91.5% of the middle at vdd - 0.2 V),
 and the pairs' own pole did not need it (330 MHz at I0), so I0 was kept at 39 uA.
+
+Offset samples without an operating point at ss_3v0_m40c
+---------------------------------------------------------
+
+On the merged cells the offset bench lost 12 of its 30 samples at ss_3v0_m40c.
+Newton, gmin stepping and source stepping all failed, and source stepping
+stopped near vdd = 0.7 V with the reference still off (``signoff sim
+signoff/igf.toml offset --corner ss_3v0_m40c``, schematic). The hand-written
+nodesets still held the summing levels of the cells before the merge (midp at
+vdd - 1.29 V against vdd - 1.12 V, fp1 at 0.38 V against 0.26 V). On copies
+of the failed samples these were tried:
+
+#. The same twelve nodes at the typical levels of the merged cells: 4 of 12
+   converged.
+#. Every node of the filter at its typical level, tied to vdd for the upper
+   nodes: 3 of 12.
+#. Every node of the filter at a line in vdd through the three corners'
+   operating points: 12 of 12.
+
+``benches/nodesets.py`` now writes that line for each of the 92 nodes of the
+filter into ``benches/nodesets.inc``, from the nominal operating points at the
+three corners, and the offset, THD and bias-check decks include it. The worst
+distance from a corner's operating point is 50 mV. All 90 offset samples then
+converge at the first Newton attempt, without gmin stepping, and the offset
+figures at tt_3v3_27c and ff_3v6_125c did not move. The nominal operating point
+at ss_3v0_m40c fails from the hand-written nodesets as well, so the script
+starts from the file it replaces and must be rerun whenever a cell changes.
+
+The systematic offset deck of ``make offset-sys`` takes the same nodesets,
+renamed for its single follower, and reads its figure from an operating point
+found by Newton. It gives -0.076, -0.068 and +0.063 mV at tt_3v3_27c,
+ss_3v0_m40c and ff_3v6_125c (schematic), within 1 uV of the settled transient
+after a 1 us supply ramp that it replaces.
+
+PMOS pair offset from the length mismatch of the PDK
+----------------------------------------------------
+
+``python3 tools/offset_sys.py --shares`` runs one follower in position b with
+the mismatch of one group of devices at a time, 30 seeds at each corner, and
+reads the offset at mid common mode and where each pair works alone (0.3 V and
+vdd - 0.3 V). On the schematic it gives these one-sigma figures in mV
+(tt/ss/ff):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Budget
+     - Mid common mode
+     - Pair alone
+     - Step between the lone-pair ranges
+   * - Whole opamp
+     - 3
+     - 2.07/1.99/2.18
+     -
+     - 3.29/3.12/3.66
+   * - NMOS pair
+     - 1.5
+     - 0.71/0.69/0.71
+     - 1.45/1.43/1.51
+     - 1.45/1.43/1.51
+   * - PMOS pair
+     - 1.5
+     - 1.08/1.00/1.24
+     - 2.49/2.19/3.09
+     - 2.49/2.19/3.09
+   * - Summing stage
+     - 1.5
+     - 0.87/0.82/0.83
+     -
+     - 0.07/0.07/0.09
+   * - Common-mode return
+     - 1
+     - 0.46/0.45/0.47
+     -
+     - 1.00/0.96/1.08
+
+The PMOS pair misses its 1.5 mV, and the two pairs differ by 2.9 mV at one
+sigma at tt_3v3_27c against 2 mV. The PDK draws the length and width of every instance
+with 3 nm of absolute sigma, not scaled by area, and at L = 0.5 um the length
+draw moves the threshold strongly. With the length and width draws set to
+zero on a copy of the shares run the PMOS pair read 1.61 mV at tt_3v3_27c, and
+with only those draws 2.21 mV. The common-mode return also steps by 1.0 mV between the ranges,
+because its mirror halves carry the replica's current on the fn side in one
+range and on the fp side in the other.
+
+These PMOS pairs were tried on scratch copies of the input cell, PMOS pair
+alone at tt_3v3_27c:
+
+#. Each device as two instances of 13 um: 2.15 mV.
+#. Each device as four instances of 6.5 um: 1.73 mV.
+#. 36.4/0.7 um at the same W/L: 1.66 mV.
+#. 52/1 um: 1.13 mV, with the plateau tilt of a PMOS pair at L = 1 um noted
+   under the resized pairs above.
+
+No cell was changed here. The filter's offset row still holds with margin:
+|mean| + 3 sigma of the output reads 8.40, 8.09 and 8.81 mV against 20 mV
+(``signoff sim signoff/igf.toml offset`` at each corner, schematic), and the
+THD row under mismatch reads -48.7, -52.1 and -48.0 dBc at its worst seed
+(``signoff sim signoff/igf.toml thd``).

@@ -88,3 +88,41 @@ def test_follower_nodesets_use_the_study_deck_names():
     assert not any(name.startswith("xf.") for name in names)
     assert {"inp", "out", "nbias", "pbias", "xop.fn1", "xop.xsum.ta", "xrc.mid", "xbias.source"} <= set(names)
     assert not any(name.startswith(("xopa", "xop.xop")) for name in names)
+
+
+def test_shares_mask_every_device_outside_the_group():
+    texts = offset_sys.masked_cells("pmos_pair")
+    assert ".subckt igf_replica " in texts["igf_input"]
+    assert re.search(r"^xrep .* igf_replica$", texts["igf_opamp"], re.M)
+    open_devices = [line.split()[0] for text in texts.values() for line in text.splitlines()
+                    if offset_sys.DEVICE.search(line) and "mm_ok=0" not in line and not line.startswith("*")]
+    assert sorted(open_devices) == ["xmp1", "xmp2"]
+
+
+def test_shares_cover_every_device_once():
+    counted = {}
+    for group, (_, keep) in offset_sys.GROUPS.items():
+        if group == "all":
+            continue
+        for cell, text in offset_sys.masked_cells(None).items():
+            subckt = None
+            for line in text.splitlines():
+                words = line.split()
+                if words and words[0].lower() == ".subckt":
+                    subckt = words[1]
+                elif words and offset_sys.DEVICE.search(line.split(";")[0]) and keep(subckt, words[0]):
+                    counted[(subckt, words[0])] = counted.get((subckt, words[0]), 0) + 1
+    devices = {(subckt, words[0]) for cell, text in offset_sys.masked_cells(None).items()
+               for subckt, words in _devices(text)}
+    assert set(counted) == devices
+    assert set(counted.values()) == {1}
+
+
+def _devices(text):
+    subckt = None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            subckt = words[1]
+        elif words and offset_sys.DEVICE.search(line.split(";")[0]):
+            yield subckt, words

@@ -56,5 +56,19 @@ if not (abs(vos_sys_mv) <= 100)
   quit 1
 end
 echo "vos_sys_mv = $&vos_sys_mv"
+
+* the same follower where one pair works alone, reached by sweeps from the middle
+let start = v(vdd) / 2
+let top = v(vdd) - 0.3
+set start = $&start
+set top = $&top
+dc vin $start $top 25m
+let last = length(v(out)) - 1
+let vos_top_mv = (v(out)[last] - v(inp)[last]) * 1000
+echo "vos_top_mv = $&vos_top_mv"
+dc vin $start 0.3 -25m
+let last = length(v(out)) - 1
+let vos_bottom_mv = (v(out)[last] - v(inp)[last]) * 1000
+echo "vos_bottom_mv = $&vos_bottom_mv"
 .endc
 .end
