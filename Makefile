@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 CELLS := $(wildcard cells/igf_*.spice)
 CORNER ?= tt_3v3_27c
 
-.PHONY: all build gmid gm psrr-opamp offset-sys crossings sim test signoff check clean
+.PHONY: all build gmid gm psrr-opamp offset-sys nodesets crossings sim test signoff check clean
 
 all: build
 
@@ -29,6 +29,10 @@ psrr-opamp:
 
 offset-sys:
 	$(PYTHON) tools/offset_sys.py build/offset_sys
+
+# the operating-point benches start from this fit, so it is rewritten after every cell change
+nodesets:
+	$(PYTHON) benches/nodesets.py
 
 # the study configuration lives outside signoff/, so CI never runs it
 crossings: build
