@@ -1,94 +1,98 @@
 * nodesets of the whole filter as xf with its input at vdd/2, written by benches/nodesets.py
 * from the nominal operating points at tt_3v3_27c, ss_3v0_m40c, ff_3v6_125c
-.nodeset v(out)={1.6499+0.5004*(vdd-3.3)}
+.nodeset v(out)={1.6498+0.4998*(vdd-3.3)}
 .nodeset v(xf.inpa)={1.6500+0.5000*(vdd-3.3)}
-.nodeset v(xf.inpb)={1.6500+0.5002*(vdd-3.3)}
+.nodeset v(xf.inpb)={1.6499+0.4999*(vdd-3.3)}
 .nodeset v(xf.nbias)={1.0194+0.0312*(vdd-3.3)}
-.nodeset v(xf.outa)={1.6500+0.5002*(vdd-3.3)}
+.nodeset v(xf.outa)={1.6499+0.4999*(vdd-3.3)}
 .nodeset v(xf.pbias)={2.2090+1.0126*(vdd-3.3)}
 .nodeset v(xf.xbias.kick)={0.0006+0.0014*(vdd-3.3)}
 .nodeset v(xf.xbias.middle)={0.9120+0.1797*(vdd-3.3)}
 .nodeset v(xf.xbias.source)={0.1796+0.1598*(vdd-3.3)}
 .nodeset v(xf.xbias.trickle)={2.0678+0.4127*(vdd-3.3)}
-.nodeset v(xf.xopa.fn1)={2.9967+0.7367*(vdd-3.3)}
-.nodeset v(xf.xopa.fn2)={3.0021+0.7580*(vdd-3.3)}
-.nodeset v(xf.xopa.fnr)={2.4883+1.2908*(vdd-3.3)}
-.nodeset v(xf.xopa.fp1)={0.3379+0.2823*(vdd-3.3)}
-.nodeset v(xf.xopa.fp2)={0.3299+0.2626*(vdd-3.3)}
-.nodeset v(xf.xopa.fpr)={0.7305-0.2308*(vdd-3.3)}
-.nodeset v(xf.xopa.gn)={0.6356-0.3365*(vdd-3.3)}
-.nodeset v(xf.xopa.gp)={2.6767+1.4367*(vdd-3.3)}
-.nodeset v(xf.xopa.xin.csn)={0.7314+0.5742*(vdd-3.3)}
-.nodeset v(xf.xopa.xin.csp)={2.3831+0.1518*(vdd-3.3)}
-.nodeset v(xf.xopa.xin.dsn)={3.0776+1.7241*(vdd-3.3)}
-.nodeset v(xf.xopa.xin.dsp)={0.2960-0.6892*(vdd-3.3)}
-.nodeset v(xf.xopa.xin.gc)={1.2737-0.5969*(vdd-3.3)}
-.nodeset v(xf.xopa.xin.gk)={0.2166-0.4983*(vdd-3.3)}
+.nodeset v(xf.xopa.fn1)={2.9969+0.7370*(vdd-3.3)}
+.nodeset v(xf.xopa.fn2)={2.9984+0.7407*(vdd-3.3)}
+.nodeset v(xf.xopa.fng)={2.4886+1.2911*(vdd-3.3)}
+.nodeset v(xf.xopa.fnr)={2.4886+1.2911*(vdd-3.3)}
+.nodeset v(xf.xopa.fp1)={0.3377+0.2822*(vdd-3.3)}
+.nodeset v(xf.xopa.fp2)={0.3328+0.2740*(vdd-3.3)}
+.nodeset v(xf.xopa.fpg)={0.7305-0.2309*(vdd-3.3)}
+.nodeset v(xf.xopa.fpr)={0.7305-0.2309*(vdd-3.3)}
+.nodeset v(xf.xopa.gn)={0.6936-0.2637*(vdd-3.3)}
+.nodeset v(xf.xopa.gp)={2.5740+1.3126*(vdd-3.3)}
+.nodeset v(xf.xopa.xin.csn)={0.6712+0.5213*(vdd-3.3)}
+.nodeset v(xf.xopa.xin.csp)={2.4584+0.2145*(vdd-3.3)}
+.nodeset v(xf.xopa.xin.dsn)={3.0500+1.7198*(vdd-3.3)}
+.nodeset v(xf.xopa.xin.dsp)={0.3067-0.7280*(vdd-3.3)}
+.nodeset v(xf.xopa.xin.gc)={1.3293-0.6046*(vdd-3.3)}
+.nodeset v(xf.xopa.xin.gk)={0.2453-0.5409*(vdd-3.3)}
 .nodeset v(xf.xopa.xin.sdn)={3.3000+1.0000*(vdd-3.3)}
 .nodeset v(xf.xopa.xin.sdp)={0.0000-0.0000*(vdd-3.3)}
-.nodeset v(xf.xopa.xin.vrn)={1.0530+0.0628*(vdd-3.3)}
-.nodeset v(xf.xopa.xin.vrp)={2.1973+1.0010*(vdd-3.3)}
-.nodeset v(xf.xopa.xin.xrn)={0.2464+0.2189*(vdd-3.3)}
-.nodeset v(xf.xopa.xin.xrp)={2.9391+0.6577*(vdd-3.3)}
-.nodeset v(xf.xopa.xout.nab)={1.5023-0.6273*(vdd-3.3)}
-.nodeset v(xf.xopa.xout.nd1)={0.6131-0.3555*(vdd-3.3)}
-.nodeset v(xf.xopa.xout.pab)={1.6883+1.9398*(vdd-3.3)}
-.nodeset v(xf.xopa.xout.pd1)={2.7082+1.4728*(vdd-3.3)}
-.nodeset v(xf.xopa.xrep.csn)={0.7292+0.5765*(vdd-3.3)}
-.nodeset v(xf.xopa.xrep.csp)={2.3846+0.1502*(vdd-3.3)}
-.nodeset v(xf.xopa.xrep.dsn)={3.0763+1.7273*(vdd-3.3)}
-.nodeset v(xf.xopa.xrep.dsp)={0.2975-0.6896*(vdd-3.3)}
-.nodeset v(xf.xopa.xrep.gc)={1.2755-0.6023*(vdd-3.3)}
-.nodeset v(xf.xopa.xrep.gk)={0.2183-0.5040*(vdd-3.3)}
+.nodeset v(xf.xopa.xin.vrn)={1.0768+0.0882*(vdd-3.3)}
+.nodeset v(xf.xopa.xin.vrp)={2.1902+0.9936*(vdd-3.3)}
+.nodeset v(xf.xopa.xin.xrn)={0.2057+0.1882*(vdd-3.3)}
+.nodeset v(xf.xopa.xin.xrp)={3.0088+0.7145*(vdd-3.3)}
+.nodeset v(xf.xopa.xout.nab)={1.6240-0.4577*(vdd-3.3)}
+.nodeset v(xf.xopa.xout.nd1)={0.7158-0.2154*(vdd-3.3)}
+.nodeset v(xf.xopa.xout.pab)={1.4379+1.7142*(vdd-3.3)}
+.nodeset v(xf.xopa.xout.pd1)={2.5241+1.3138*(vdd-3.3)}
+.nodeset v(xf.xopa.xrep.csn)={0.6689+0.5237*(vdd-3.3)}
+.nodeset v(xf.xopa.xrep.csp)={2.4599+0.2126*(vdd-3.3)}
+.nodeset v(xf.xopa.xrep.dsn)={3.0471+1.7240*(vdd-3.3)}
+.nodeset v(xf.xopa.xrep.dsp)={0.3076-0.7304*(vdd-3.3)}
+.nodeset v(xf.xopa.xrep.gc)={1.3322-0.6098*(vdd-3.3)}
+.nodeset v(xf.xopa.xrep.gk)={0.2479-0.5460*(vdd-3.3)}
 .nodeset v(xf.xopa.xrep.sdn)={3.3000+1.0000*(vdd-3.3)}
 .nodeset v(xf.xopa.xrep.sdp)={0.0000-0.0000*(vdd-3.3)}
-.nodeset v(xf.xopa.xrep.vrn)={1.0530+0.0628*(vdd-3.3)}
-.nodeset v(xf.xopa.xrep.vrp)={2.1973+1.0010*(vdd-3.3)}
-.nodeset v(xf.xopa.xrep.xrn)={0.2464+0.2189*(vdd-3.3)}
-.nodeset v(xf.xopa.xrep.xrp)={2.9391+0.6577*(vdd-3.3)}
-.nodeset v(xf.xopa.xsum.midn)={1.0966+0.0727*(vdd-3.3)}
-.nodeset v(xf.xopa.xsum.midp)={2.1812+1.0115*(vdd-3.3)}
-.nodeset v(xf.xopa.xsum.ta)={2.3441+1.1526*(vdd-3.3)}
-.nodeset v(xf.xopa.xsum.tb)={0.9136-0.0857*(vdd-3.3)}
-.nodeset v(xf.xopb.fn1)={2.9967+0.7367*(vdd-3.3)}
-.nodeset v(xf.xopb.fn2)={3.0021+0.7580*(vdd-3.3)}
-.nodeset v(xf.xopb.fnr)={2.4883+1.2908*(vdd-3.3)}
-.nodeset v(xf.xopb.fp1)={0.3379+0.2823*(vdd-3.3)}
-.nodeset v(xf.xopb.fp2)={0.3299+0.2626*(vdd-3.3)}
-.nodeset v(xf.xopb.fpr)={0.7305-0.2308*(vdd-3.3)}
-.nodeset v(xf.xopb.gn)={0.6356-0.3365*(vdd-3.3)}
-.nodeset v(xf.xopb.gp)={2.6767+1.4367*(vdd-3.3)}
-.nodeset v(xf.xopb.xin.csn)={0.7314+0.5743*(vdd-3.3)}
-.nodeset v(xf.xopb.xin.csp)={2.3831+0.1520*(vdd-3.3)}
-.nodeset v(xf.xopb.xin.dsn)={3.0775+1.7242*(vdd-3.3)}
-.nodeset v(xf.xopb.xin.dsp)={0.2960-0.6889*(vdd-3.3)}
-.nodeset v(xf.xopb.xin.gc)={1.2737-0.5970*(vdd-3.3)}
-.nodeset v(xf.xopb.xin.gk)={0.2166-0.4984*(vdd-3.3)}
+.nodeset v(xf.xopa.xrep.vrn)={1.0768+0.0882*(vdd-3.3)}
+.nodeset v(xf.xopa.xrep.vrp)={2.1902+0.9936*(vdd-3.3)}
+.nodeset v(xf.xopa.xrep.xrn)={0.2057+0.1882*(vdd-3.3)}
+.nodeset v(xf.xopa.xrep.xrp)={3.0088+0.7145*(vdd-3.3)}
+.nodeset v(xf.xopa.xsum.midn)={1.0960+0.0723*(vdd-3.3)}
+.nodeset v(xf.xopa.xsum.midp)={2.1818+1.0122*(vdd-3.3)}
+.nodeset v(xf.xopa.xsum.ta)={2.3450+1.1535*(vdd-3.3)}
+.nodeset v(xf.xopa.xsum.tb)={0.9128-0.0863*(vdd-3.3)}
+.nodeset v(xf.xopb.fn1)={2.9969+0.7370*(vdd-3.3)}
+.nodeset v(xf.xopb.fn2)={2.9984+0.7407*(vdd-3.3)}
+.nodeset v(xf.xopb.fng)={2.4886+1.2911*(vdd-3.3)}
+.nodeset v(xf.xopb.fnr)={2.4886+1.2911*(vdd-3.3)}
+.nodeset v(xf.xopb.fp1)={0.3377+0.2822*(vdd-3.3)}
+.nodeset v(xf.xopb.fp2)={0.3328+0.2740*(vdd-3.3)}
+.nodeset v(xf.xopb.fpg)={0.7305-0.2309*(vdd-3.3)}
+.nodeset v(xf.xopb.fpr)={0.7305-0.2309*(vdd-3.3)}
+.nodeset v(xf.xopb.gn)={0.6936-0.2637*(vdd-3.3)}
+.nodeset v(xf.xopb.gp)={2.5740+1.3126*(vdd-3.3)}
+.nodeset v(xf.xopb.xin.csn)={0.6711+0.5213*(vdd-3.3)}
+.nodeset v(xf.xopb.xin.csp)={2.4583+0.2144*(vdd-3.3)}
+.nodeset v(xf.xopb.xin.dsn)={3.0499+1.7198*(vdd-3.3)}
+.nodeset v(xf.xopb.xin.dsp)={0.3064-0.7287*(vdd-3.3)}
+.nodeset v(xf.xopb.xin.gc)={1.3293-0.6046*(vdd-3.3)}
+.nodeset v(xf.xopb.xin.gk)={0.2454-0.5409*(vdd-3.3)}
 .nodeset v(xf.xopb.xin.sdn)={3.3000+1.0000*(vdd-3.3)}
 .nodeset v(xf.xopb.xin.sdp)={0.0000-0.0000*(vdd-3.3)}
-.nodeset v(xf.xopb.xin.vrn)={1.0530+0.0628*(vdd-3.3)}
-.nodeset v(xf.xopb.xin.vrp)={2.1973+1.0010*(vdd-3.3)}
-.nodeset v(xf.xopb.xin.xrn)={0.2464+0.2189*(vdd-3.3)}
-.nodeset v(xf.xopb.xin.xrp)={2.9391+0.6577*(vdd-3.3)}
-.nodeset v(xf.xopb.xout.nab)={1.5023-0.6273*(vdd-3.3)}
-.nodeset v(xf.xopb.xout.nd1)={0.6131-0.3555*(vdd-3.3)}
-.nodeset v(xf.xopb.xout.pab)={1.6883+1.9398*(vdd-3.3)}
-.nodeset v(xf.xopb.xout.pd1)={2.7082+1.4728*(vdd-3.3)}
-.nodeset v(xf.xopb.xrep.csn)={0.7291+0.5767*(vdd-3.3)}
-.nodeset v(xf.xopb.xrep.csp)={2.3845+0.1504*(vdd-3.3)}
-.nodeset v(xf.xopb.xrep.dsn)={3.0763+1.7274*(vdd-3.3)}
-.nodeset v(xf.xopb.xrep.dsp)={0.2975-0.6893*(vdd-3.3)}
-.nodeset v(xf.xopb.xrep.gc)={1.2755-0.6024*(vdd-3.3)}
-.nodeset v(xf.xopb.xrep.gk)={0.2184-0.5042*(vdd-3.3)}
+.nodeset v(xf.xopb.xin.vrn)={1.0768+0.0882*(vdd-3.3)}
+.nodeset v(xf.xopb.xin.vrp)={2.1902+0.9936*(vdd-3.3)}
+.nodeset v(xf.xopb.xin.xrn)={0.2057+0.1882*(vdd-3.3)}
+.nodeset v(xf.xopb.xin.xrp)={3.0088+0.7145*(vdd-3.3)}
+.nodeset v(xf.xopb.xout.nab)={1.6240-0.4577*(vdd-3.3)}
+.nodeset v(xf.xopb.xout.nd1)={0.7158-0.2154*(vdd-3.3)}
+.nodeset v(xf.xopb.xout.pab)={1.4379+1.7142*(vdd-3.3)}
+.nodeset v(xf.xopb.xout.pd1)={2.5241+1.3138*(vdd-3.3)}
+.nodeset v(xf.xopb.xrep.csn)={0.6689+0.5236*(vdd-3.3)}
+.nodeset v(xf.xopb.xrep.csp)={2.4598+0.2126*(vdd-3.3)}
+.nodeset v(xf.xopb.xrep.dsn)={3.0470+1.7239*(vdd-3.3)}
+.nodeset v(xf.xopb.xrep.dsp)={0.3074-0.7311*(vdd-3.3)}
+.nodeset v(xf.xopb.xrep.gc)={1.3323-0.6098*(vdd-3.3)}
+.nodeset v(xf.xopb.xrep.gk)={0.2480-0.5460*(vdd-3.3)}
 .nodeset v(xf.xopb.xrep.sdn)={3.3000+1.0000*(vdd-3.3)}
 .nodeset v(xf.xopb.xrep.sdp)={0.0000-0.0000*(vdd-3.3)}
-.nodeset v(xf.xopb.xrep.vrn)={1.0530+0.0628*(vdd-3.3)}
-.nodeset v(xf.xopb.xrep.vrp)={2.1973+1.0010*(vdd-3.3)}
-.nodeset v(xf.xopb.xrep.xrn)={0.2464+0.2189*(vdd-3.3)}
-.nodeset v(xf.xopb.xrep.xrp)={2.9391+0.6577*(vdd-3.3)}
-.nodeset v(xf.xopb.xsum.midn)={1.0966+0.0727*(vdd-3.3)}
-.nodeset v(xf.xopb.xsum.midp)={2.1812+1.0115*(vdd-3.3)}
-.nodeset v(xf.xopb.xsum.ta)={2.3441+1.1526*(vdd-3.3)}
-.nodeset v(xf.xopb.xsum.tb)={0.9136-0.0857*(vdd-3.3)}
+.nodeset v(xf.xopb.xrep.vrn)={1.0768+0.0882*(vdd-3.3)}
+.nodeset v(xf.xopb.xrep.vrp)={2.1902+0.9936*(vdd-3.3)}
+.nodeset v(xf.xopb.xrep.xrn)={0.2057+0.1882*(vdd-3.3)}
+.nodeset v(xf.xopb.xrep.xrp)={3.0088+0.7145*(vdd-3.3)}
+.nodeset v(xf.xopb.xsum.midn)={1.0960+0.0723*(vdd-3.3)}
+.nodeset v(xf.xopb.xsum.midp)={2.1818+1.0122*(vdd-3.3)}
+.nodeset v(xf.xopb.xsum.ta)={2.3450+1.1535*(vdd-3.3)}
+.nodeset v(xf.xopb.xsum.tb)={0.9128-0.0863*(vdd-3.3)}
 .nodeset v(xf.xrca.mid)={1.6500+0.5000*(vdd-3.3)}
-.nodeset v(xf.xrcb.mid)={1.6500+0.5002*(vdd-3.3)}
+.nodeset v(xf.xrcb.mid)={1.6499+0.4999*(vdd-3.3)}

@@ -510,3 +510,86 @@ No cell was changed here. The filter's offset row still holds with margin:
 (``signoff sim signoff/igf.toml offset`` at each corner, schematic), and the
 THD row under mismatch reads -48.7, -52.1 and -48.0 dBc at its worst seed
 (``signoff sim signoff/igf.toml thd``).
+
+Second compensation capacitor at fn2
+------------------------------------
+
+A part of Cc was returned to fn2 (12.9 um square, with xccn cut to 22.6 um
+square, a quarter of the area on the vdd side). On the ugf bench at typical
+(``signoff sim signoff/igf.toml ugf --corner tt_3v3_27c``, schematic) the
+variation rose from 8.2 and 6.5% to 11.9 and 8.7% (A and B), the lowest ft
+fell from 61.0 and 48.8 MHz to 57.4 and 47.4 MHz, and the least phase margin
+from 66.3 to 64.6 deg. The capacitor at fn2 integrates the signal without
+adding transconductance, so ft fell by 5% in the middle, and the upper
+hand-over rose to 104.4% of the middle in A. It was not kept.
+
+Unity-gain frequency of position B
+----------------------------------
+
+Position B read 48.8 MHz at its lowest at typical and 43.9 MHz at
+ss_3v0_m40c, against 60 and 50 MHz, while A read 61.0 and 54.5 MHz. The
+bench's 5 pF load sets the difference. Without it B reads 81 MHz like A, and
+with 10 pF it reads 54 MHz at 50 deg. Both the output pole and the integrator
+depend on the capacitance at gp and gn against Cc, and the pull-up's
+gate-drain capacitance grows in triode near vdd.
+
+These were read at typical on single points of the ugf bench's own decks,
+rerun with working copies of the cells (schematic). The figures are ft of A
+and B at 1.65 V, against 64.7 and 49.9 MHz for the cut before.
+
+#. Idle current twice the cut's, by replicas of half the width: 65.8 and
+   53.2 MHz, with ft at vdd - 0.2 V at 92.6% of the middle against 95.7%.
+#. Three times the idle current and xccn at 24 um square: 72.9 and 59.4 MHz,
+   with ft at vdd - 0.2 V at 87.4% of the middle.
+#. Pull-up and pull-down twice as wide at three times the idle current: 64.5
+   and 53.1 MHz. The gate-drain capacitance adds to Cc.
+#. 1 to 3 kohm in series with xccn: ft of A 91.5 to 137.8 MHz and the phase
+   margin of B 49.7 to 3.8 deg.
+#. Summing branch current raised to 72 uA by a shorter xr3, with the floating
+   control devices twice as wide: the upper hand-over rose to 108% and the
+   lower rail end fell to 86% of the middle.
+#. Floating control devices twice as wide: no change.
+#. Input stage, summing stage and common-mode return all twice as wide, with
+   the pairs, at twice the current, Cc doubled: ft at vdd - 0.2 V held 97% of
+   the middle at ff_3v6_125c, but the pairs' gate area would about double the
+   change of inp's capacitance, 66 fF against the row's 75 fF.
+
+The kept cut puts the output devices and their replicas at the PDK's minimum
+length (0.4 um PMOS, 0.45 um NMOS), which alone raised B from 57.2 to
+60.2 MHz and its phase margin from 64.1 to 67.2 deg at ff_3v6_125c. The tails,
+switch mirrors, latch guard, replica feeds, summing stage and common-mode
+return run at twice their current, with widths and resistors scaled to keep
+their operating points, while the pairs and their replicas keep their size.
+The pairs then give 1.53 times the middle gm and Cc is 1.14 pF.
+
+Change of inp's capacitance with the doubled tails
+--------------------------------------------------
+
+With the tails at 2·I0 and the switches kept at twice both pair devices, inp's
+capacitance change read 76.9, 75.2 and 79.9 fF at tt_3v3_27c, ss_3v0_m40c and
+ff_3v6_125c (``signoff sim signoff/igf.toml inp_cap``, schematic) against
+66.1 fF at typical before. A tail that grows from 2·I0 to about 7·I0 across a
+hand-over moves the pair's gate-source voltage more, so the common source
+follows inp less there. xrdp at 33 um instead of 37 um gave 73.2 fF at typical and 76.1 fF at ff_3v6_125c. Switches
+of the same width as both pair devices spread each hand-over and read about
+71 fF at ff_3v6_125c on points of the bench's own decks, and were kept with
+both degeneration resistors lengthened to centre the lone-pair plateaus again.
+
+Unity-gain frequency at the upper rail end at ff_3v6_125c
+---------------------------------------------------------
+
+At ff_3v6_125c ft falls by 10 to 12% from the middle to vdd - 0.2 V, and the
+open-loop gain reads 10% low from 1 to 10 MHz, not only near ft. With 0.2 V
+across it the pull-up works in triode (gds 0.9 mS against 0.4 mS of filter
+load at 2.5 kohm), so the output stage's gain and with it the loop that makes
+xccn an integrator fall. The lone NMOS pair's range already gives 4 to 8% less
+ft than its share of gm at that corner. These were tried on points of the
+ugf bench's own decks at ff_3v6_125c, as ft at 3.4 V over ft at 1.8 V for A:
+
+#. Pull-up 2 and 3 times wider at three times the idle current: 0.72 and
+   0.74, with ft at 1.8 V 12 and 19% lower than at the narrow width.
+#. Pull-up 1.3 times wider at the same idle current: 0.88 against 0.87.
+#. Idle current at 1, 2 and 3 times the cut's: 0.85, 0.78 and 0.69.
+
+xrdp was lengthened instead, which raises the lone NMOS plateau by about 2%
+and costs about 2 fF of inp's capacitance change.

@@ -96,7 +96,7 @@ def test_shares_mask_every_device_outside_the_group():
     assert re.search(r"^xrep .* igf_replica$", texts["igf_opamp"], re.M)
     open_devices = [line.split()[0] for text in texts.values() for line in text.splitlines()
                     if offset_sys.DEVICE.search(line) and "mm_ok=0" not in line and not line.startswith("*")]
-    assert sorted(open_devices) == ["xmp1", "xmp2"]
+    assert sorted(open_devices) == [f"xmp{side}{part}" for side in "12" for part in "abcd"]
 
 
 def test_shares_cover_every_device_once():

@@ -135,13 +135,13 @@ def pair_gm(table, current, width):
 
 
 def ratios(tables, unit):
-    # a pair device carries I0/2 in the middle and 2*I0 alone
+    # a pair device carries I0 in the middle and about 4*I0 alone
     rows = {}
     for (kind, length), table in tables.items():
         width = AREA[kind] / length
         try:
-            rows[kind, length] = (pair_gm(table, 2 * unit, width) / (2 * pair_gm(table, unit / 2, width)),
-                                  pair_gm(table, unit / 2, width))
+            rows[kind, length] = (pair_gm(table, 4 * unit, width) / (2 * pair_gm(table, unit, width)),
+                                  pair_gm(table, unit, width))
         except ValueError:
             rows[kind, length] = (np.nan, np.nan)
     return rows
@@ -161,7 +161,7 @@ def main():
 
     print("I0 of igf_bias: " + ", ".join(f"{corner} {unit * 1e6:.1f} uA" for corner, (unit, _) in results.items()))
     print(f"{'device':<16} " + " ".join(f"{corner:>12}" for corner in CORNERS) + f" {'spread %':>9}"
-          f" {'gm at I0/2, uS':>16}")
+          f" {'gm at I0, uS':>16}")
     for kind in ("nmos", "pmos"):
         for length in LENGTHS:
             values = [results[corner][1][kind, length] for corner in CORNERS]
@@ -170,7 +170,7 @@ def main():
             label = f"{kind} {AREA[kind] / length:.3g}/{length:g}"
             print(f"{label:<16} " + " ".join(f"{value:12.3f}" for value in ratio) + f" {spread:9.1f}"
                   f" {'/'.join(f'{value[1] * 1e6:.0f}' for value in values):>16}")
-    print("gm(2*I0)/(2*gm(I0/2)) of one pair device of fixed gate area (W/L in um) at the corner's own I0")
+    print("gm(4*I0)/(2*gm(I0)) of one pair device of fixed gate area (W/L in um) at the corner's own I0")
 
 
 if __name__ == "__main__":
