@@ -20,33 +20,33 @@
 .nodeset v(xf.xopa.fpr)={0.7305-0.2309*(vdd-3.3)}
 .nodeset v(xf.xopa.gn)={0.6936-0.2637*(vdd-3.3)}
 .nodeset v(xf.xopa.gp)={2.5740+1.3126*(vdd-3.3)}
-.nodeset v(xf.xopa.xin.csn)={0.6712+0.5213*(vdd-3.3)}
+.nodeset v(xf.xopa.xin.csn)={0.6734+0.5185*(vdd-3.3)}
 .nodeset v(xf.xopa.xin.csp)={2.4584+0.2145*(vdd-3.3)}
-.nodeset v(xf.xopa.xin.dsn)={3.0500+1.7198*(vdd-3.3)}
-.nodeset v(xf.xopa.xin.dsp)={0.3067-0.7280*(vdd-3.3)}
-.nodeset v(xf.xopa.xin.gc)={1.3293-0.6046*(vdd-3.3)}
-.nodeset v(xf.xopa.xin.gk)={0.2453-0.5409*(vdd-3.3)}
+.nodeset v(xf.xopa.xin.dsn)={3.0534+1.7134*(vdd-3.3)}
+.nodeset v(xf.xopa.xin.dsp)={0.3078-0.7251*(vdd-3.3)}
+.nodeset v(xf.xopa.xin.gc)={1.3249-0.5954*(vdd-3.3)}
+.nodeset v(xf.xopa.xin.gk)={0.2421-0.5337*(vdd-3.3)}
 .nodeset v(xf.xopa.xin.sdn)={3.3000+1.0000*(vdd-3.3)}
 .nodeset v(xf.xopa.xin.sdp)={0.0000-0.0000*(vdd-3.3)}
-.nodeset v(xf.xopa.xin.vrn)={1.0768+0.0882*(vdd-3.3)}
+.nodeset v(xf.xopa.xin.vrn)={1.0761+0.0897*(vdd-3.3)}
 .nodeset v(xf.xopa.xin.vrp)={2.1902+0.9936*(vdd-3.3)}
-.nodeset v(xf.xopa.xin.xrn)={0.2057+0.1882*(vdd-3.3)}
+.nodeset v(xf.xopa.xin.xrn)={0.2067+0.1860*(vdd-3.3)}
 .nodeset v(xf.xopa.xin.xrp)={3.0088+0.7145*(vdd-3.3)}
 .nodeset v(xf.xopa.xout.nab)={1.6240-0.4577*(vdd-3.3)}
 .nodeset v(xf.xopa.xout.nd1)={0.7158-0.2154*(vdd-3.3)}
 .nodeset v(xf.xopa.xout.pab)={1.4379+1.7142*(vdd-3.3)}
 .nodeset v(xf.xopa.xout.pd1)={2.5241+1.3138*(vdd-3.3)}
-.nodeset v(xf.xopa.xrep.csn)={0.6689+0.5237*(vdd-3.3)}
+.nodeset v(xf.xopa.xrep.csn)={0.6711+0.5209*(vdd-3.3)}
 .nodeset v(xf.xopa.xrep.csp)={2.4599+0.2126*(vdd-3.3)}
-.nodeset v(xf.xopa.xrep.dsn)={3.0471+1.7240*(vdd-3.3)}
-.nodeset v(xf.xopa.xrep.dsp)={0.3076-0.7304*(vdd-3.3)}
-.nodeset v(xf.xopa.xrep.gc)={1.3322-0.6098*(vdd-3.3)}
-.nodeset v(xf.xopa.xrep.gk)={0.2479-0.5460*(vdd-3.3)}
+.nodeset v(xf.xopa.xrep.dsn)={3.0505+1.7177*(vdd-3.3)}
+.nodeset v(xf.xopa.xrep.dsp)={0.3088-0.7275*(vdd-3.3)}
+.nodeset v(xf.xopa.xrep.gc)={1.3280-0.6009*(vdd-3.3)}
+.nodeset v(xf.xopa.xrep.gk)={0.2448-0.5390*(vdd-3.3)}
 .nodeset v(xf.xopa.xrep.sdn)={3.3000+1.0000*(vdd-3.3)}
 .nodeset v(xf.xopa.xrep.sdp)={0.0000-0.0000*(vdd-3.3)}
-.nodeset v(xf.xopa.xrep.vrn)={1.0768+0.0882*(vdd-3.3)}
+.nodeset v(xf.xopa.xrep.vrn)={1.0761+0.0897*(vdd-3.3)}
 .nodeset v(xf.xopa.xrep.vrp)={2.1902+0.9936*(vdd-3.3)}
-.nodeset v(xf.xopa.xrep.xrn)={0.2057+0.1882*(vdd-3.3)}
+.nodeset v(xf.xopa.xrep.xrn)={0.2067+0.1860*(vdd-3.3)}
 .nodeset v(xf.xopa.xrep.xrp)={3.0088+0.7145*(vdd-3.3)}
 .nodeset v(xf.xopa.xsum.midn)={1.0960+0.0723*(vdd-3.3)}
 .nodeset v(xf.xopa.xsum.midp)={2.1818+1.0122*(vdd-3.3)}
@@ -62,33 +62,33 @@
 .nodeset v(xf.xopb.fpr)={0.7305-0.2309*(vdd-3.3)}
 .nodeset v(xf.xopb.gn)={0.6936-0.2637*(vdd-3.3)}
 .nodeset v(xf.xopb.gp)={2.5740+1.3126*(vdd-3.3)}
-.nodeset v(xf.xopb.xin.csn)={0.6711+0.5213*(vdd-3.3)}
+.nodeset v(xf.xopb.xin.csn)={0.6733+0.5184*(vdd-3.3)}
 .nodeset v(xf.xopb.xin.csp)={2.4583+0.2144*(vdd-3.3)}
-.nodeset v(xf.xopb.xin.dsn)={3.0499+1.7198*(vdd-3.3)}
-.nodeset v(xf.xopb.xin.dsp)={0.3064-0.7287*(vdd-3.3)}
-.nodeset v(xf.xopb.xin.gc)={1.3293-0.6046*(vdd-3.3)}
-.nodeset v(xf.xopb.xin.gk)={0.2454-0.5409*(vdd-3.3)}
+.nodeset v(xf.xopb.xin.dsn)={3.0533+1.7134*(vdd-3.3)}
+.nodeset v(xf.xopb.xin.dsp)={0.3076-0.7258*(vdd-3.3)}
+.nodeset v(xf.xopb.xin.gc)={1.3250-0.5954*(vdd-3.3)}
+.nodeset v(xf.xopb.xin.gk)={0.2422-0.5337*(vdd-3.3)}
 .nodeset v(xf.xopb.xin.sdn)={3.3000+1.0000*(vdd-3.3)}
 .nodeset v(xf.xopb.xin.sdp)={0.0000-0.0000*(vdd-3.3)}
-.nodeset v(xf.xopb.xin.vrn)={1.0768+0.0882*(vdd-3.3)}
+.nodeset v(xf.xopb.xin.vrn)={1.0761+0.0897*(vdd-3.3)}
 .nodeset v(xf.xopb.xin.vrp)={2.1902+0.9936*(vdd-3.3)}
-.nodeset v(xf.xopb.xin.xrn)={0.2057+0.1882*(vdd-3.3)}
+.nodeset v(xf.xopb.xin.xrn)={0.2067+0.1860*(vdd-3.3)}
 .nodeset v(xf.xopb.xin.xrp)={3.0088+0.7145*(vdd-3.3)}
 .nodeset v(xf.xopb.xout.nab)={1.6240-0.4577*(vdd-3.3)}
 .nodeset v(xf.xopb.xout.nd1)={0.7158-0.2154*(vdd-3.3)}
 .nodeset v(xf.xopb.xout.pab)={1.4379+1.7142*(vdd-3.3)}
 .nodeset v(xf.xopb.xout.pd1)={2.5241+1.3138*(vdd-3.3)}
-.nodeset v(xf.xopb.xrep.csn)={0.6689+0.5236*(vdd-3.3)}
+.nodeset v(xf.xopb.xrep.csn)={0.6710+0.5208*(vdd-3.3)}
 .nodeset v(xf.xopb.xrep.csp)={2.4598+0.2126*(vdd-3.3)}
-.nodeset v(xf.xopb.xrep.dsn)={3.0470+1.7239*(vdd-3.3)}
-.nodeset v(xf.xopb.xrep.dsp)={0.3074-0.7311*(vdd-3.3)}
-.nodeset v(xf.xopb.xrep.gc)={1.3323-0.6098*(vdd-3.3)}
-.nodeset v(xf.xopb.xrep.gk)={0.2480-0.5460*(vdd-3.3)}
+.nodeset v(xf.xopb.xrep.dsn)={3.0504+1.7176*(vdd-3.3)}
+.nodeset v(xf.xopb.xrep.dsp)={0.3086-0.7282*(vdd-3.3)}
+.nodeset v(xf.xopb.xrep.gc)={1.3280-0.6009*(vdd-3.3)}
+.nodeset v(xf.xopb.xrep.gk)={0.2448-0.5390*(vdd-3.3)}
 .nodeset v(xf.xopb.xrep.sdn)={3.3000+1.0000*(vdd-3.3)}
 .nodeset v(xf.xopb.xrep.sdp)={0.0000-0.0000*(vdd-3.3)}
-.nodeset v(xf.xopb.xrep.vrn)={1.0768+0.0882*(vdd-3.3)}
+.nodeset v(xf.xopb.xrep.vrn)={1.0761+0.0897*(vdd-3.3)}
 .nodeset v(xf.xopb.xrep.vrp)={2.1902+0.9936*(vdd-3.3)}
-.nodeset v(xf.xopb.xrep.xrn)={0.2057+0.1882*(vdd-3.3)}
+.nodeset v(xf.xopb.xrep.xrn)={0.2067+0.1860*(vdd-3.3)}
 .nodeset v(xf.xopb.xrep.xrp)={3.0088+0.7145*(vdd-3.3)}
 .nodeset v(xf.xopb.xsum.midn)={1.0960+0.0723*(vdd-3.3)}
 .nodeset v(xf.xopb.xsum.midp)={2.1818+1.0122*(vdd-3.3)}

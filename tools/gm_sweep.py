@@ -198,7 +198,9 @@ def main():
     args = parser.parse_args()
     outdir = os.path.abspath(args.outdir)
     os.makedirs(outdir, exist_ok=True)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+    # IGF_JOBS caps the parallel corners where other runs share the machine
+    workers = int(os.environ.get("IGF_JOBS", "0")) or 3
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {corner: pool.submit(simulate, corner, outdir) for corner in CORNERS}
         try:
             results = {corner: job.result() for corner, job in jobs.items()}

@@ -134,6 +134,13 @@ def pair_gm(table, current, width):
     return current * np.interp(np.log(current / width), density, table[:, 2])
 
 
+def pair_pole(table, current, width):
+    # gm/(2*pi*Cgg) of one device, the pole that its own gate puts in the signal path
+    density = np.log(table[:, 1])
+    cgg = width * np.interp(np.log(current / width), density, table[:, 4])
+    return pair_gm(table, current, width) / (2 * np.pi * cgg)
+
+
 def ratios(tables, unit):
     # a pair device carries I0 in the middle and about 4*I0 alone
     rows = {}
@@ -141,9 +148,9 @@ def ratios(tables, unit):
         width = AREA[kind] / length
         try:
             rows[kind, length] = (pair_gm(table, 4 * unit, width) / (2 * pair_gm(table, unit, width)),
-                                  pair_gm(table, unit, width))
+                                  pair_gm(table, unit, width), pair_pole(table, unit, width))
         except ValueError:
-            rows[kind, length] = (np.nan, np.nan)
+            rows[kind, length] = (np.nan, np.nan, np.nan)
     return rows
 
 
@@ -161,7 +168,7 @@ def main():
 
     print("I0 of igf_bias: " + ", ".join(f"{corner} {unit * 1e6:.1f} uA" for corner, (unit, _) in results.items()))
     print(f"{'device':<16} " + " ".join(f"{corner:>12}" for corner in CORNERS) + f" {'spread %':>9}"
-          f" {'gm at I0, uS':>16}")
+          f" {'gm at I0, uS':>16} {'pole at I0, MHz':>16}")
     for kind in ("nmos", "pmos"):
         for length in LENGTHS:
             values = [results[corner][1][kind, length] for corner in CORNERS]
@@ -169,7 +176,8 @@ def main():
             spread = 100.0 * (ratio.max() / ratio.min() - 1)
             label = f"{kind} {AREA[kind] / length:.3g}/{length:g}"
             print(f"{label:<16} " + " ".join(f"{value:12.3f}" for value in ratio) + f" {spread:9.1f}"
-                  f" {'/'.join(f'{value[1] * 1e6:.0f}' for value in values):>16}")
+                  f" {'/'.join(f'{value[1] * 1e6:.0f}' for value in values):>16}"
+                  f" {'/'.join(f'{value[2] / 1e6:.0f}' for value in values):>16}")
     print("gm(4*I0)/(2*gm(I0)) of one pair device of fixed gate area (W/L in um) at the corner's own I0")
 
 

@@ -38,7 +38,7 @@ FALLBACK = re.compile(r"transient op", re.I)
 # mismatch groups of the shares, with the one-sigma budget of each at mid common mode
 GROUPS = {
     "all": (3.0, lambda cell, device: True),
-    "nmos_pair": (1.5, lambda cell, device: cell == "igf_input" and device in {"xmn1", "xmn2"}),
+    "nmos_pair": (1.5, lambda cell, device: cell == "igf_input" and device.rstrip("abcd") in {"xmn1", "xmn2"}),
     "pmos_pair": (1.5, lambda cell, device: cell == "igf_input" and device.rstrip("abcd") in {"xmp1", "xmp2"}),
     "summing": (1.5, lambda cell, device: cell == "igf_summing"),
     "return": (1.0, lambda cell, device: cell == "igf_replica" or (cell == "igf_opamp" and device.startswith("xr"))),
