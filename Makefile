@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 CELLS := $(wildcard cells/igf_*.spice)
 CORNER ?= tt_3v3_27c
 
-.PHONY: all build gmid gm psrr-opamp offset-sys nodesets crossings sim test signoff check clean
+.PHONY: all build gmid gm psrr-opamp offset-sys offset-shares nodesets crossings sim test signoff check clean
 
 all: build
 
@@ -21,14 +21,18 @@ build/vgs/probe_save.inc: build/vgs/probe.inc
 gmid:
 	$(PYTHON) tools/gmid.py build/gmid
 
+# UGF=FOLDER adds the split of ft from a ugf bench run per corner held in FOLDER
 gm:
-	$(PYTHON) tools/gm_sweep.py build/gm
+	$(PYTHON) tools/gm_sweep.py build/gm $(if $(UGF),--ugf $(UGF))
 
 psrr-opamp:
 	$(PYTHON) tools/psrr_opamp.py build/psrr_opamp
 
 offset-sys:
 	$(PYTHON) tools/offset_sys.py build/offset_sys
+
+offset-shares:
+	$(PYTHON) tools/offset_sys.py --shares build/offset_shares
 
 # the operating-point benches start from this fit, so it is rewritten after every cell change
 nodesets:

@@ -14,21 +14,20 @@ xout vdd vss nbias pbias gp gn fp2 out igf_output
 * that they add no capacitance to inp.
 xrep vdd vss nbias pbias inn inn fnr fnr fpr fpr igf_input
 
-* Offset sizing assumes the input stage's mid-range gm of 0.28 mS with I0/2 in each output.
-* The pmos outputs give 0.4 mV and the nmos outputs 0.6 mV input-referred at one sigma,
-* 0.7 mV together against 1 mV.
+* With the input stage's mid-range gm of 0.66 mS and I0 in each output the return gives
+* 0.51 mV input-referred at one sigma at mid common mode (tt_3v3_27c), against 1 mV.
 xrnd1 fnr fnr vdd vdd sg13_hv_pmos w=144u l=1.8u ng=16 ; diode half, as xrno1
 xrnd2 fnr fnr vdd vdd sg13_hv_pmos w=144u l=1.8u ng=16 ; diode half, as xrno1
-xrno1 fn1 fng vdd vdd sg13_hv_pmos w=144u l=1.8u ng=16 ; 1:1 to one diode half, W*L 130 um2 for 0.4 mV with xrno2, W/L 40 for headroom at 2*I0
+xrno1 fn1 fng vdd vdd sg13_hv_pmos w=144u l=1.8u ng=16 ; 1:1 to one diode half, W*L 259 um2, W/L 80 for headroom at 4*I0
 xrno2 fn2 fng vdd vdd sg13_hv_pmos w=144u l=1.8u ng=16 ; 1:1 to one diode half, into fn2
 xrpd1 fpr fpr vss vss sg13_hv_nmos w=96u l=3u ng=12 ; diode half, as xrpo1
 xrpd2 fpr fpr vss vss sg13_hv_nmos w=96u l=3u ng=12 ; diode half, as xrpo1
-xrpo1 fp1 fpg vss vss sg13_hv_nmos w=96u l=3u ng=12 ; 1:1 to one diode half, W*L 144 um2 for 0.6 mV with xrpo2, W/L 16 for headroom at 2*I0
+xrpo1 fp1 fpg vss vss sg13_hv_nmos w=96u l=3u ng=12 ; 1:1 to one diode half, W*L 288 um2, W/L 32 for headroom at 4*I0
 xrpo2 fp2 fpg vss vss sg13_hv_nmos w=96u l=3u ng=12 ; 1:1 to one diode half, from fp2
 
 * The mirror gates are fed through resistors, so that the return acts on the signal's harmonics
 * but fades near ft. A return at full speed adds the pairs' common-mode current step to the
 * differential signal at each hand-over, which raised ft by 7% there and cost phase margin.
-xrfn fnr fng vss rppd w=2u l=60u b=0 ; about 16 kohm, with the gates of xrno1 and xrno2 a pole near 10 MHz
-xrfp fpr fpg vss rppd w=2u l=60u b=0 ; about 16 kohm, with the gates of xrpo1 and xrpo2
+xrfn fnr fng vss rppd w=2u l=60u b=0 ; about 8 kohm, with the gates of xrno1 and xrno2 a pole near 10 MHz
+xrfp fpr fpg vss rppd w=2u l=60u b=0 ; about 8 kohm, with the gates of xrpo1 and xrpo2
 .ends

@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work against concrete cases at the worst
 corner. A second set of cases was raised later from the plan and the
 specification alone. Each finding that held is listed below with the run that
-covers it. Figures quoted here come from ``signoff run signoff/igf.toml`` on this
-revision, on the schematic netlists. ``signoff sim`` stands for ``signoff sim signoff/igf.toml BENCH
---corner CORNER`` and ``signoff run`` for the whole configuration.
+covers it. Figures quoted here come from ``signoff sim`` runs of each bench at
+each corner on this revision's cells, on the schematic netlists, unless a row
+names another run. ``signoff sim`` stands for ``signoff sim signoff/igf.toml
+BENCH --corner CORNER`` and ``signoff run`` for the whole configuration.
 
 Findings on the plan
 --------------------
@@ -32,8 +33,8 @@ Findings on the plan
      - serious
      - Pair length and width from the gm/ID tables (``make gmid``) so that
        2·gm(I0) and gm(4·I0) agree within 1.7% (NMOS) and 3 to 4% (PMOS) at
-       typical. At ff the lone NMOS pair loses gm to mobility at 125 C and the
-       stage varies 27%, which is still open.
+       typical. At ff the lone NMOS pair lost gm to mobility at 125 C in the
+       first cut; the pairs were redesigned after it (finding 13 below).
      - ``make gmid``, ``make gm`` at every corner
    * - The ft budget of 60 MHz ±12% is 27% by (max-min)/min.
      - serious
@@ -50,8 +51,8 @@ Findings on the plan
        phase through their noise gains.
      - serious
      - Compensation returned to the vss-side folding node only, with a
-       cancelling capacitor from that node to vdd. The filter reads 42.9 to
-       48.7 dB at 1 MHz over the three corners.
+       cancelling capacitor from that node to vdd. The filter reads 62.9 to
+       64.5 dB at 1 MHz over the three corners.
      - ``psrr`` bench, ``make psrr-opamp`` (Cc split swept at three corners)
    * - A 25% ft step at the pair crossovers gives about -41 dBc at out, against
        -46 dBc.
@@ -59,7 +60,8 @@ Findings on the plan
      - The larger error turned out to be the pairs' common-mode current moving
        between the folding nodes at each hand-over. A replica input stage
        returns that current to the folding nodes. The ft bump of the
-       hand-over (+12 to 16%) remains.
+       hand-over is 0.5% or less of the middle since the redesign of the
+       pairs (finding 14 below), and THD reads -47.9, -53.0 and -48.2 dBc.
      - ``thd`` bench at every corner, ``thd_mismatch`` row (5 seeds)
    * - Gate voltages above 3.3 V at a 3.6 V supply (start-up leg, output gates
        in clipping).
@@ -84,12 +86,16 @@ Findings on the plan
        on nbias) reads 1000 us on the ``startup`` row
    * - Offset budget with the real mid-range gm reaches 20.3 mV.
      - serious
-     - Summing sources and sinks of 200 um2 or more. The input pairs are
-       still small, and the offset row is open at 30.4 mV.
-     - ``offset`` bench (30 seeds), listed in ``signoff/pending``
+     - Summing sources and sinks sized for their share, pairs of 40 um²
+       (NMOS) and 13 um² (PMOS) as four instances per device. The offset row
+       reads 6.9, 6.6 and 7.3 mV. The PMOS pair's own share misses its
+       budget (``offset-pair-budget`` in ``signoff/pending``).
+     - ``offset`` bench (30 seeds), ``make offset-sys`` and
+       ``make offset-shares``
    * - Noise integrated over 5 MHz instead of the 51 MHz noise bandwidth.
      - minor
-     - Budget corrected. The filter reads 218 to 236 uVrms over the corners.
+     - Budget corrected. The filter reads 93.0 to 94.4 uVrms over the
+       corners.
      - ``noise`` bench
    * - At 0.2 V the NMOS tail had no path and the summing branches lost 2·I0.
      - serious
@@ -132,7 +138,92 @@ Cases raised later
    * - Clipping can put more than 3.3 V on a device, and no bench clips the
        filter.
      - serious
-     - Still open. Driving the input from rail to rail at 3.6 V puts 3.66 V
-       gate-drain on opamp B's NMOS input device, because inpb undershoots
-       vss while its folding node rises near vdd.
+     - Still open. Driving the input from rail to rail puts 3.43 V at
+       tt_3v3_27c and 3.69 V at ff_3v6_125c gate-drain on opamp B's NMOS
+       input device, because inpb undershoots vss while its folding node
+       rises near vdd (finding 17 below).
      - ``clip`` bench (row ``vgs_max_clip``), listed in ``signoff/pending``
+
+Review of the revision after the first cut
+------------------------------------------
+
+The first cut missed the ugf row at ff_3v6_125c, the offset, THD under
+mismatch and the gate voltage in clipping. The plan's design review traced
+these to the input stage in its findings 13 to 19, listed below with their
+fixes as built. The
+figures are on the schematic, from the runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Long channels move the pairs away from the square law: gm(4·I0) over
+       2·gm(I0) lies near 1.07 to 1.09 and moves with the corner, so a plain
+       1:3 hand-over cannot give flat plateaus.
+     - serious
+     - Channel lengths from the gm/ID tables for a ratio that is the same at
+       the three corners (NMOS at 1.5 um, PMOS at 0.5 um near weak inversion),
+       and the current handed over set by degenerated 1:1 mirrors for that
+       ratio. ``make gmid`` gives 1.137, 1.160 and 1.097 at tt, ss and ff for the
+       NMOS device (5.7% spread against the aim of 3%) and 1.087, 1.094 and
+       1.062 for the PMOS device (3.0%).
+     - ``make gmid`` (ratio at the three corners), ``make gm`` (plateaus and
+       middle at the three corners)
+   * - The ft sub-budgets exceeded their totals: plateaus 4% apart, an 8% bump
+       and 5% of rail droop add to more than 15%.
+     - serious
+     - Plateaus centred on ft rather than gm, output devices at the PDK's
+       minimum length, tails at 2·I0. The ugf row reads 6.1/6.5% (A/B) at tt, 7.2/7.8% at ss and
+       12.8/11.5% at ff against 25%. The 7% band over vdd/2 ± 1 V is missed at
+       ss and in A at ff, and the rail droop at ff is 7.4% against 5%
+       (``ft-budget`` in ``signoff/pending``).
+     - ``ugf`` bench at the three corners, split per cause by
+       ``python3 tools/gm_sweep.py --ugf`` in the input stage document; ``thd``
+       bench
+   * - Pairs sized for offset load inp, and the replica stage's gates on inp
+       double that load.
+     - serious
+     - The replica stage takes its gates from inn. The switches are as wide as
+       both pair devices, which spreads each hand-over. A row of the
+       project's own holds inp's capacitance change under 75 fF. The row reads 70.8, 69.0 and 73.9 fF at tt, ss and ff.
+     - ``inp_cap`` bench and row ``inp_cap_change`` at the three corners
+   * - Overlapped transitions and the latch guard: the ideal square-root
+       transfer's gain exceeds the guard ratio of 4 once the leaving pair is
+       below 16% of its current.
+     - serious
+     - The shaping is done by 1:1 mirrors whose diodes are degenerated by
+       rppd resistors. Their incremental gain stays at or below 1 and the
+       current handed over grows towards the end of the hand-over, so the
+       guard ratio of 4 lies above the shaper's gain at every switch current.
+       In ft the hand-over peaks lie 0.5% or less above the highest
+       plateau, and the dip row reads 1.00 at the three corners.
+     - ``make gm`` (bump at each hand-over), ``dip`` bench and row
+       ``dip_recovery`` at the three corners
+   * - Drain cascodes have no headroom at the rail ends, and a fixed clamp on
+       the folding node conducts in normal operation.
+     - serious
+     - Still open. A clamp enabled by the pair's own switch current was tried
+       in seven forms (Design failures, section "Gate-drain voltage in
+       clipping"),
+       and none met 3.3 V at both tt_3v3_27c and ff_3v6_125c without leaking
+       into the folding nodes in normal operation. No clamp is in the cell.
+       The row reads 3.43 V at tt, 3.12 V at ss and 3.69 V at ff.
+     - ``clip`` bench (row ``vgs_max_clip``), listed in ``signoff/pending``
+   * - The PMOS switch's bulk is on csp, while the plan put it in the tail's
+       NWell.
+     - minor
+     - The PMOS switch keeps its bulk on csp (igf_input, xmps), so it belongs
+       in its pair's NWell. The opamp is not drawn yet, so lvs has not run on
+       it.
+     - lvs of the drawn opamp, not built yet (``opamp-layout`` in
+       ``signoff/pending``)
+   * - A planted layout fault that flips a device in the centroid keeps its
+       connectivity, so no check sees it.
+     - minor
+     - The layout fault will leave out a via so that a net opens. It comes
+       with the drawn opamp.
+     - not built yet (``layout-fault`` in ``signoff/pending``)

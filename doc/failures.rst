@@ -560,7 +560,11 @@ length (0.4 um PMOS, 0.45 um NMOS), which alone raised B from 57.2 to
 switch mirrors, latch guard, replica feeds, summing stage and common-mode
 return run at twice their current, with widths and resistors scaled to keep
 their operating points, while the pairs and their replicas keep their size.
-The pairs then give 1.53 times the middle gm and Cc is 1.14 pF.
+The pairs then give 1.53 times the middle gm and Cc is 1.14 pF. On this
+revision's cells the ugf bench (``signoff sim signoff/igf.toml ugf`` at each
+corner, schematic) reads the least ft of B at 62.6, 55.2 and 65.9 MHz at
+tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c, and the least phase margin at 64.0,
+66.1 and 60.8 deg.
 
 Change of inp's capacitance with the doubled tails
 --------------------------------------------------
@@ -593,3 +597,37 @@ ugf bench's own decks at ff_3v6_125c, as ft at 3.4 V over ft at 1.8 V for A:
 
 xrdp was lengthened instead, which raises the lone NMOS plateau by about 2%
 and costs about 2 fF of inp's capacitance change.
+
+PMOS pair offset under the limit on inp's capacitance
+-----------------------------------------------------
+
+The PMOS pair alone read 2.49, 2.19 and 3.09 mV at one sigma against its
+1.5 mV (``python3 tools/offset_sys.py --shares build/offset_sys``, 30 seeds,
+schematic, tt/ss/ff), because the PDK draws about 3 nm of length and width per
+instance, which moves the threshold strongly at L = 0.5 um. Four instances of
+6.5 um per device, with the tails at 2·I0, read 1.94, 1.72 and 2.41 mV. Eight
+instances of 3.25 um read 1.99, 1.92 and 2.17 mV, which 30 seeds cannot tell
+apart from four. Four instances of 9.1/0.7 um per device, twice the gate area,
+read 94.5 fF of inp's capacitance change at ff_3v6_125c on points of the
+inp_cap bench's own decks against the row's 75 fF, because the PMOS gates are
+not bootstrapped at the hand-overs. The area term alone is about 1.25 mV at
+13 um² per device, so the budget needs a larger gate, and that waits for a
+smaller change of inp's capacitance elsewhere in the stage. Four instances of
+6.5 um were kept, and the NMOS pair was split into four instances of 6.75 um
+as well.
+
+An offset study on the cells before the tails were doubled (switches at twice
+both pair devices) read four instances of 7.15/0.55 um with two fingers each
+at 1.76, 1.68 and 1.93 mV for the PMOS pair alone (100 seeds). On this
+revision's cells, with the switch as wide as both pair devices (57.2 um),
+inp's capacitance change read 75.5 fF at tt_3v3_27c and 78.3 fF at
+ff_3v6_125c (``signoff sim signoff/igf.toml inp_cap``, schematic) against the
+row's 75 fF, and the cell went back to four instances of 6.5/0.5 um. With
+those, ``python3 tools/offset_sys.py --shares`` (30 seeds, schematic) reads
+the PMOS pair alone at 1.94, 1.72 and 2.41 mV and the NMOS pair alone at 1.34,
+1.33 and 1.37 mV (tt/ss/ff), so the two pairs differ by 2.36, 2.19 and 2.77 mV
+at one sigma against 2 mV. Both misses stand in ``signoff/pending`` under
+``offset-pair-budget``. The summing stage (0.85, 0.78 and 0.86 mV) and the
+common-mode return (0.51, 0.50 and 0.54 mV at mid common mode) meet their
+budgets, the systematic offset reads 0.119 mV at worst (``make offset-sys``),
+and the offset row reads 6.9, 6.6 and 7.3 mV against 20 mV.

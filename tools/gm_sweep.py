@@ -31,6 +31,10 @@ STEP = 0.01
 # aims for (max-min)/min in percent
 AIM_WIDE = 10.0
 AIM_THD = 8.0
+# aims for the causes of the ft variation, in % of the middle
+AIM_PLATEAUS = 3.0
+AIM_BUMP = 4.0
+AIM_DROOP = 5.0
 
 
 def corner_deck(text, corner):
@@ -170,10 +174,23 @@ def split_ft(folder, position, edges, vdd):
     }
 
 
+def causes(row):
+    """Each cause's share of the ft variation, in % of the middle."""
+    levels = (row["plateau_p_pct"], row["plateau_n_pct"], 100.0)
+    peak = max(row["bump_low_pct"], row["bump_high_pct"])
+    rail = min(row["rail_low_pct"], row["rail_high_pct"])
+    return {
+        "plateaus": max(levels) - min(levels),
+        "bump": max(0.0, peak - max(levels)),
+        "droop": max(0.0, min(levels) - rail),
+    }
+
+
 def print_ft(ugf, edges):
     print()
     print(f"{'corner':<13} pos {'middle':>7} {'p alone':>8} {'n alone':>8} {'low max':>8}"
           f" {'high max':>9} {'0.2 V':>6} {'vdd-0.2':>8} {'min':>6} {'var %':>6} {'var thd %':>9}")
+    rows = []
     for corner in CORNERS:
         folder = os.path.join(ugf, corner)
         if not os.path.isdir(folder):
@@ -184,11 +201,21 @@ def print_ft(ugf, edges):
                 row = split_ft(folder, position, edges[corner], CORNERS[corner][3])
             except MeasureError as error:
                 sys.exit(f"gm_sweep: {error}")
+            rows.append((corner, position, row))
             print(f"{corner:<13} {position:>3} {row['middle_mhz']:7.1f} {row['plateau_p_pct']:8.1f}"
                   f" {row['plateau_n_pct']:8.1f} {row['bump_low_pct']:8.1f} {row['bump_high_pct']:9.1f}"
                   f" {row['rail_low_pct']:6.1f} {row['rail_high_pct']:8.1f} {row['min_mhz']:6.1f}"
                   f" {row['var_pct']:6.1f} {row['var_thd_pct']:9.1f}")
     print("ft in MHz, the rest in % of the middle, regions taken from the gm sweep of the same corner")
+    print()
+    print(f"{'corner':<13} pos {'plateaus':>9} {'bump':>6} {'droop':>6} {'var %':>6} {'var thd %':>9}")
+    for corner, position, row in rows:
+        share = causes(row)
+        print(f"{corner:<13} {position:>3} {share['plateaus']:9.1f} {share['bump']:6.1f} {share['droop']:6.1f}"
+              f" {row['var_pct']:6.1f} {row['var_thd_pct']:9.1f}")
+    print(f"causes of the ft variation in % of the middle (aims {AIM_PLATEAUS:g}, {AIM_BUMP:g} and {AIM_DROOP:g}%):"
+          " spread of the two lone-pair plateaus and the middle, hand-over peak above the highest of them,"
+          " rail end below the lowest of them")
 
 
 def main():

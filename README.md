@@ -5,12 +5,14 @@ IHP SG13G2. It runs on sg13_hv MOS, rppd resistors and cap_cmim capacitors from
 a 3.0 to 3.6 V supply over -40 to 125 C. Two unity-gain Sallen-Key biquads are
 placed in cascade, each around one copy of a rail-to-rail opamp. The opamps
 work as followers, so the signal is their input common mode. Their input stage
-holds its transconductance constant across the common-mode range with current
+holds its transconductance steady across the common-mode range with current
 switches: a pair that runs out of headroom hands its tail current to a switch
-at its own common source, and a 1:3 mirror passes three times that current to
-the other pair. A lone pair then runs at 4·I0, and each pair at I0 where both
-conduct. The tail currents come from a beta multiplier on an rppd resistor, so
-the opamps' unity-gain frequency tracks 1/(R·C) as the filter's poles do.
+at its own common source, and a degenerated 1:1 mirror passes that current,
+expanded towards the end of the hand-over, to the other pair's tail. Each
+pair device runs at I0 where both pairs conduct, and a lone pair carries 6 to
+7·I0 in all. The tail currents come from a beta multiplier on an rppd
+resistor, so the opamps' unity-gain frequency tracks 1/(R·C) as the filter's
+poles do.
 
 ```
  in ──R1A──┬──R2A──┬────────┐              ┌──R1B──┬──R2B──┬─────────┐
@@ -36,10 +38,10 @@ the opamps' unity-gain frequency tracks 1/(R·C) as the filter's poles do.
 | Block | File | Function |
 |---|---|---|
 | igf_bias | cells/igf_bias.spice | NMOS beta multiplier, K = 4, on one rppd resistor, with start-up. I0 = 40 uA at typical |
-| igf_input | cells/igf_input.spice | NMOS and PMOS pairs, current switches, 1:3 mirrors, replica switch levels, latch guard |
-| igf_summing | cells/igf_summing.spice | self-biased complementary folded cascode |
-| igf_output | cells/igf_output.spice | class-AB common-source output, floating class-AB control, cascode compensation |
-| igf_opamp | cells/igf_opamp.spice | the three stages above, and a replica input stage that returns the pairs' common-mode current to the folding nodes |
+| igf_input | cells/igf_input.spice | NMOS and PMOS pairs of four instances per device, current switches, degenerated 1:1 hand-over mirrors, replica switch levels, latch guard |
+| igf_summing | cells/igf_summing.spice | self-biased complementary folded cascode at about 2·I0 per branch |
+| igf_output | cells/igf_output.spice | class-AB common-source output at the kit's minimum length, floating class-AB control, cascode compensation of 1.14 pF |
+| igf_opamp | cells/igf_opamp.spice | the three stages above, and a replica input stage on inn that returns the pairs' common-mode current to the folding nodes |
 | igf_lpf | cells/igf_lpf.spice | filter top: igf_bias, two igf_opamp, the two RC sections |
 
 Every block is a hand-written SPICE subcircuit, and each device carries the
@@ -48,25 +50,28 @@ No block is drawn yet.
 
 ## Results
 
-The figures below come from `signoff run signoff/igf.toml` (the `make check`
-run) on the cells of this revision, simulated from the schematic netlists with
-estimated wire loads. "A" and "B" are the two opamps' filter positions.
-Rows marked open stand in `signoff/pending` with their reason.
+The figures below come from `IGF_JOBS=2 signoff sim signoff/igf.toml BENCH
+--corner CORNER`, one run for each bench and corner, on this revision's cells,
+simulated from the schematic netlists with estimated wire loads. They are not
+from the drawn opamp, which does not exist yet, nor from the model. "A" and
+"B" are the two opamps' filter positions. Rows marked open stand in
+`signoff/pending` with their reason.
 
 | Row | Limit | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c | Status |
 |---|---|---|---|---|---|
-| ugf variation over 0.2 V to vdd-0.2 V, A / B | at most 25% | 24.0 / 18.4% | 17.4 / 11.4% | 44.7 / 34.7% | open |
-| phase margin, least of A, B and B unloaded | at least 55 deg | 70.7 | 71.1 | 69.4 | met |
-| -3 dB edge | 3.8 to 6.5 MHz | 5.03 | 4.20 | 6.10 | met |
-| supply rejection at 1 MHz | at least 34 dB | 45.8 | 42.9 | 48.7 | met |
-| supply rejection at 10 MHz (stretch) | at least 20 dB | 27.9 | 26.7 | 30.3 | met |
-| THD, 1 MHz, 2 Vpp | at most -46 dBc | -49.1 | -46.6 | -48.8 | met |
-| output noise, 1 kHz to 5 MHz | at most 250 uVrms | 234 | 218 | 236 | met |
-| output offset, \|mean\| + 3 sigma, 30 seeds | at most 20 mV | 30.0 | 30.4 | 30.3 | open |
-| supply current | at most 5 mA | 1.74 | | | met |
+| ugf variation over 0.2 V to vdd-0.2 V, A / B | at most 25% | 6.1 / 6.5% | 7.2 / 7.8% | 12.8 / 11.5% | met |
+| ugf variation, stretch | at most 12% | 6.5% | 7.8% | 12.8% | missed at ff (a stretch row gates nothing) |
+| phase margin, least of A, B and B unloaded | at least 55 deg | 64.0 | 66.1 | 60.8 | met |
+| -3 dB edge | 3.8 to 6.5 MHz | 4.95 | 4.13 | 5.98 | met |
+| supply rejection at 1 MHz | at least 34 dB | 64.1 | 64.5 | 62.9 | met |
+| supply rejection at 10 MHz (stretch) | at least 20 dB | 53.6 | 51.5 | 53.0 | met |
+| THD, 1 MHz, 2 Vpp | at most -46 dBc | -47.9 | -53.0 | -48.2 | met |
+| output noise, 1 kHz to 5 MHz | at most 250 uVrms | 94.4 | 93.5 | 93.0 | met |
+| output offset, \|mean\| + 3 sigma, 30 seeds | at most 20 mV | 6.9 | 6.6 | 7.3 | met |
+| supply current | at most 5 mA | 2.22 | | | met |
 | start-up after a 1 us or 100 us ramp | at most 10 us | 0 | 0 | 0 | met |
-| passband gain at 1 MHz, whole filter from power-up | -0.3 to 0.3 dB | 0.00 | | | met |
-| 20 MHz rejection, whole filter from power-up | at least 30 dB | 49.3 | 54.7 | 43.4 | met |
+| passband gain at 1 MHz, whole filter from power-up | -0.3 to 0.3 dB | -0.04 | -0.06 | -0.03 | met |
+| 20 MHz rejection, whole filter from power-up | at least 30 dB | 47.7 | 53.9 | 41.0 | met |
 | model edge against transistors | within 5% | | | | open, no model yet |
 
 Rows of the project's own:
@@ -75,13 +80,34 @@ Rows of the project's own:
 |---|---|---|---|---|---|
 | largest gate voltage, start-up ramps | at most 3.3 V | 2.22 | 2.00 | 2.51 | met |
 | largest gate voltage, two-tone run | at most 3.3 V | 2.22 | 2.00 | 2.51 | met |
-| largest gate voltage, input stepped to each rail | at most 3.3 V | 3.41 | 3.11 | 3.66 | open |
+| largest gate voltage, input stepped to each rail | at most 3.3 V | 3.43 | 3.12 | 3.69 | open |
 | supply current after a dip to 2.0 V over before | at most 1.05 | 1.00 | 1.00 | 1.00 | met |
-| THD under mismatch, worst of 5 seeds | at most -46 dBc | -38.3 | -40.1 | -39.3 | open |
+| THD under mismatch, worst of 5 seeds | at most -46 dBc | -46.5 | -51.6 | -47.4 | met |
+| change of inp's capacitance over 0.2 V to vdd-0.2 V, opamp B | at most 75 fF | 70.8 | 69.0 | 73.9 | met |
 
 A start-up time of 0 means that the reference and both followers had settled
 before vdd reached 90% of its final value. An "open" row means that the
 verdict is SIGNOFF OPEN, not PASS.
+
+Budgets inside the opamp, from the make targets below on the same cells
+(schematic):
+
+| Budget | Aim | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c | Status |
+|---|---|---|---|---|---|
+| least ft, A / B (`ugf` runs) | 60 MHz at tt, 50 at ss | 75.6 / 62.6 MHz | 66.3 / 55.2 MHz | 81.3 / 65.9 MHz | met |
+| ft variation over vdd/2 ± 1 V, A / B (`make gm UGF=...`) | at most 7% | 6.1 / 6.4% | 7.2 / 7.7% | 8.4 / 5.9% | open |
+| spread of the lone-pair plateaus and the middle in ft, A / B | at most 3% | 2.8 / 4.2% | 3.4 / 5.2% | 3.7 / 3.1% | open |
+| ft droop at 0.2 V from a rail, A / B | at most 5% | 1.8 / 1.4% | 0.5 / 0.0% | 7.4 / 7.0% | open |
+| systematic offset of one follower (`make offset-sys`) | at most 1.5 mV | 0.09 | 0.07 | 0.12 | met |
+| PMOS pair's offset, one sigma (`make offset-shares`, 30 seeds) | at most 1.5 mV | 1.94 | 1.72 | 2.41 | open |
+| NMOS pair's offset, one sigma | at most 1.5 mV | 1.34 | 1.33 | 1.37 | met |
+| summing stage's offset, one sigma | at most 1.5 mV | 0.85 | 0.78 | 0.86 | met |
+| common-mode return's offset, one sigma, mid common mode | at most 1 mV | 0.51 | 0.50 | 0.54 | met |
+
+The input stage document (Input stage, section Unity-gain frequency) splits
+the ft variation into its causes at each corner.
+The open budgets stand in `signoff/pending` under `ft-budget` and
+`offset-pair-budget`; no row of the specification misses because of them.
 
 ## Use
 
@@ -89,16 +115,20 @@ verdict is SIGNOFF OPEN, not PASS.
 its response and its two-tone transient to `build/sim/response.png`.
 
 `make check` runs the tests (pytest), then `signoff run signoff/igf.toml`, and
-prints `signoff/pending`. This is what CI runs, through `.ci/run`. It took
-about 7 minutes on 8 cores. The ugf bench takes most of it: a DC sweep gives
-each common-mode point its nodesets, and the points then run in parallel.
+prints `signoff/pending`. This is what CI runs, through `.ci/run`. The ugf
+bench takes most of it: a DC sweep gives each common-mode point its nodesets,
+and the points then run in parallel (`IGF_JOBS` caps them).
 
 Other targets:
 
 | Target | What it does |
 |---|---|
 | `make gmid` | gm/ID, current density, gds and Cgg tables of sg13_hv_nmos and sg13_hv_pmos at the three corners, in build/gmid |
-| `make gm` | the input stage's gm and folding-node currents over common mode in 10 mV steps at the three corners, with the real reference, in build/gm |
+| `make gm` | the input stage's gm and folding-node currents over common mode in 10 mV steps at the three corners, with the real reference, in build/gm: plateaus, middle, each hand-over's peak and the rail ends. `UGF=FOLDER` splits ft the same way from a ugf run per corner, and prints each cause's share |
+| `make offset-sys` | systematic offset of one follower in position B at the three corners, from operating points found by Newton |
+| `make offset-shares` | one-sigma offset of one follower with the mismatch of one block at a time (30 fixed seeds), at mid common mode and where each pair works alone |
+| `make nodesets` | rewrites benches/nodesets.inc, the operating-point fit that the offset, THD and bias-check decks start from; run it after every cell change |
+| `make crossings` | the shortest bench of each block at the crossings of the specification's ranges, through benches/study/crossings.toml, outside CI; the Crossings document records the figures |
 | `make psrr-opamp` | one opamp's input-referred supply rejection in position B, with the Cc split swept, at the three corners |
 | `make build` | the generated includes that the benches need (nodesets of the ugf bench, the gate-voltage probe) |
 
@@ -125,5 +155,8 @@ stands in `signoff/pending`, each row with its reason.
 - doc/design_review.rst: the cases found in the plan, their fixes and the runs
   that cover them.
 - doc/failures.rst: design failures met so far, with cause and fix.
+- doc/input_stage.rst: the input stage, its sizes and its figures per cause.
+- doc/crossings.rst: the crossings of the specification's ranges, their
+  figures and the command that made them.
 - measure/README.md: the measurement code and the data files that the benches
   write.
