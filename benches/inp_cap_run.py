@@ -15,18 +15,8 @@ MARGIN = 0.2
 STEP = 0.025
 READING = re.compile(r"^capacitance at point (\d+): (\S+) fF")
 
-SWEEP_CONTROL = """.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-optran 1 1 1 0 10u 0
-dc vcm {middle:.4f} {top:.4f} {step}
-wrdata sweep_up.txt all
-dc vcm {middle:.4f} {bottom:.4f} -{step}
-wrdata sweep_down.txt all
-.endc
-.end
-"""
+# the ugf bench's sweep, with the transient fallback of the operating point turned off
+SWEEP_CONTROL = ugf_run.SWEEP_CONTROL.replace("set wr_vecnames\n", "set wr_vecnames\noptran 1 1 1 0 10u 0\n")
 
 
 def main():

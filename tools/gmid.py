@@ -4,13 +4,12 @@
 usage: python3 tools/gmid.py OUTDIR
 """
 import os
-import subprocess
 import sys
 import tempfile
 
 import numpy as np
 
-from kit import CORNERS as KIT_CORNERS, prepare
+from kit import CORNERS as KIT_CORNERS, run_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BIAS = os.path.join(ROOT, "cells", "igf_bias.spice")
@@ -76,11 +75,7 @@ def reference(corner):
         ".end",
     ]) + "\n"
     with tempfile.TemporaryDirectory() as work:
-        environment = prepare(work)
-        with open(os.path.join(work, "bias.sp"), "w") as handle:
-            handle.write(text)
-        result = subprocess.run(["ngspice", "-b", "bias.sp"], cwd=work, env=environment,
-                                capture_output=True, text=True, timeout=600)
+        result = run_deck(work, "bias.sp", text)
     found = [line.split("=")[1] for line in result.stdout.splitlines() if line.startswith("i0 = ")]
     if result.returncode != 0 or len(found) != 1:
         sys.exit(f"gmid: no reference current at {corner}\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
@@ -94,11 +89,7 @@ def run(corner, outdir):
     section, temp = CORNERS[corner]
     text, saves = deck(section, temp)
     with tempfile.TemporaryDirectory() as work:
-        environment = prepare(work)
-        with open(os.path.join(work, "sweep.sp"), "w") as handle:
-            handle.write(text)
-        result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=work, env=environment,
-                                capture_output=True, text=True, timeout=600)
+        result = run_deck(work, "sweep.sp", text)
         path = os.path.join(work, "sweep.dat")
         if result.returncode != 0 or not os.path.exists(path):
             sys.exit(f"gmid: ngspice failed at {corner}\n{result.stdout[-2000:]}{result.stderr[-2000:]}")

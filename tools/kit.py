@@ -1,5 +1,6 @@
 import os
 import shutil
+import subprocess
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice")
@@ -28,3 +29,12 @@ def prepare(folder):
     os.makedirs(folder, exist_ok=True)
     shutil.copy(os.path.join(KIT, ".spiceinit"), os.path.join(folder, ".spiceinit"))
     return dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2")
+
+
+def run_deck(folder, name, text, timeout=600):
+    """Write a deck into folder and run it there in batch mode."""
+    environment = prepare(folder)
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(text)
+    return subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=timeout)

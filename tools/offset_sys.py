@@ -13,7 +13,7 @@ import statistics
 import subprocess
 import sys
 
-from kit import CORNERS, corner_rules, prepare
+from kit import CORNERS, corner_rules, run_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "study", "offset_sys.sp")
@@ -113,13 +113,9 @@ def simulate(corner, work, group=None, seed=None):
             handle.write(text)
     with open(DECK) as handle:
         text = corner_deck(handle.read(), corner, seed)
-    with open(os.path.join(work, "offset_sys.sp"), "w") as handle:
-        handle.write(text)
     with open(os.path.join(work, "nodesets.inc"), "w") as handle:
         handle.write(follower_nodesets())
-    environment = prepare(work)
-    result = subprocess.run(["ngspice", "-b", "offset_sys.sp"], cwd=work, env=environment, capture_output=True,
-                            text=True, timeout=900)
+    result = run_deck(work, "offset_sys.sp", text, timeout=900)
     log = result.stdout + result.stderr
     with open(os.path.join(work, "ngspice.log"), "w") as handle:
         handle.write(log)

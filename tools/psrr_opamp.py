@@ -12,7 +12,7 @@ import shutil
 import subprocess
 import sys
 
-from kit import CORNERS, corner_rules, prepare
+from kit import CORNERS, corner_rules, run_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "study", "psrr_opamp.sp")
@@ -112,11 +112,7 @@ def simulate(corner, label, share, outdir):
                 handle.write(text)
     with open(DECK) as handle:
         text = corner_deck(handle.read(), corner, celldir)
-    with open(os.path.join(work, "psrr_opamp.sp"), "w") as handle:
-        handle.write(text)
-    environment = prepare(work)
-    result = subprocess.run(["ngspice", "-b", "psrr_opamp.sp"], cwd=work, env=environment, capture_output=True,
-                            text=True, timeout=900)
+    result = run_deck(work, "psrr_opamp.sp", text, timeout=900)
     log = result.stdout + result.stderr
     with open(os.path.join(work, "ngspice.log"), "w") as handle:
         handle.write(log)
