@@ -50,8 +50,8 @@ No block is drawn yet.
 
 ## Results
 
-The figures below come from `IGF_JOBS=2 signoff sim signoff/igf.toml BENCH
---corner CORNER`, one run for each bench and corner, on this revision's cells,
+The figures below come from `signoff sim signoff/igf.toml BENCH --corner
+CORNER`, one run for each bench and corner, on this revision's cells,
 simulated from the schematic netlists with estimated wire loads. They are not
 from the drawn opamp, which does not exist yet, nor from the model. "A" and
 "B" are the two opamps' filter positions. Rows marked open stand in
