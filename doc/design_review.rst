@@ -207,11 +207,14 @@ figures are on the schematic, from the runs named in each row.
        the folding node conducts in normal operation.
      - serious
      - Still open. A clamp enabled by the pair's own switch current was tried
-       in seven forms (Design failures, section "Gate-drain voltage in
-       clipping"),
-       and none met 3.3 V at both tt_3v3_27c and ff_3v6_125c without leaking
-       into the folding nodes in normal operation. No clamp is in the cell.
-       The row reads 3.43 V at tt, 3.12 V at ss and 3.69 V at ff.
+       in seven forms, and none met 3.3 V at both tt_3v3_27c and ff_3v6_125c
+       without leaking into the folding nodes in normal operation. A clamp
+       held off by a level that follows the pair's gate met it at every
+       corner, but its level capacitors raised the change of inp's
+       capacitance to 383 fF and cut the phase margin to 54.3 degrees at ff
+       (Design failures, section "Gate-drain voltage in clipping", forms 8
+       to 10). No clamp is in the cell. The row reads 3.43 V at tt, 3.12 V
+       at ss and 3.69 V at ff.
      - ``clip`` bench (row ``vgs_max_clip``), listed in ``signoff/pending``
    * - The PMOS switch's bulk is on csp, while the plan put it in the tail's
        NWell.

@@ -200,10 +200,116 @@ bench (``signoff sim signoff/igf.toml clip``, schematic) unless noted:
 In clipping the replica's clamp current flows through the return's diodes and
 is mirrored into both folding nodes, so the main clamp must sink it as well.
 At tt the detector is too slow for the 8 ns step of fn2 that follows the
-collapse of the right branch. No clamp is in the cell, and the row stays open.
-A clamp whose level tracks temperature more steeply than two gate-source drops
-(for instance a share of the level across an rppd resistor carrying the
-switch current), or drain cascodes biased from inp, are the next candidates.
+collapse of the right branch.
+
+On the cells before the clamps, the pair device was not the only device above
+3.3 V in the clip run at ff_3v6_125c. A copy of the bench that prints every
+gate-source and gate-drain peak above 3.2 V gave these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Voltage
+     - tt_3v3_27c
+     - ff_3v6_125c
+   * - NMOS pair device of B (xmn2)
+     - gate-drain
+     - 3.43
+     - 3.69
+   * - Pull-up of B (xmop)
+     - gate-drain
+     - 3.29
+     - 3.55
+   * - Pull-down of B (xmon)
+     - gate-source
+     - 3.29
+     - 3.53
+   * - PMOS pair devices of the replicas, A and B
+     - gate-drain
+     -
+     - 3.51
+   * - NMOS pair devices of the replicas, A and B
+     - gate-drain
+     -
+     - 3.50
+   * - PMOS pair device of B (xmp2)
+     - gate-drain
+     - 3.26
+     - 3.48
+
+The replicas' stress is not limited to clipping. With its pair off, a return
+diode carries no current and its node floats to vdd, so a follower in position
+b on a DC sweep at ff_3v6_125c put 3.40 V on the replica's NMOS pair at a common
+mode of 0.2 V and 3.38 V on its PMOS pair at vdd - 0.2 V. No bench with the
+gate voltage probe runs at those common modes.
+
+The same DC sweep gives fn2 - inp at a common mode of 0.2 V as 3.02 V at
+ff_3v6_125c and 2.81 V at tt_3v3_27c, so the window at ff is 0.28 V wide on
+this revision. A leak of 0.25 uA from fn2 alone moves the output by about
+0.4 mV there. Ideal clamps written as behavioural sources in the clip deck
+set what a clamp must do. A weak-inversion law, 0.25 uA at 3.02 V rising by e
+every 48 mV at 125 C (36 mV and 2.81 V at 27 C), on fn2 and fp2 against inp,
+with keepers on the return diodes, read 3.29 V at ff and 3.01 V at tt. The same
+law on all four folding nodes, each against the gate of its own pair device
+and 60 mV lower, read 3.25 V at ff with at most 0.24 mV of output shift,
+because the leak is then nearly common-mode. A single clamp device therefore
+fits only if it stays in weak inversion up to about 70 uA and its level is
+placed within a few tens of millivolts at ff. Drain cascodes would need their
+gates at least 0.39 V above inp in clipping to keep their own gate-drain under
+3.3 V, which puts the gate above vdd at the top of the range at ff and leaves
+no overdrive at ss_3v0_m40c (finding 17). They were not built.
+
+Three more forms were built, read on the clip bench at tt_3v3_27c and
+ff_3v6_125c (schematic), with the output shift read on the DC sweep of a
+follower at a common mode of 0.2 V and vdd - 0.2 V at ff_3v6_125c:
+
+8. Keepers of I0/20 on both return diodes, in igf_opamp: the replicas fell from
+   3.51 to 3.23 V in clipping at ff, and to 3.00 and 3.03 V at the two rail ends
+   in normal operation, with less than 0.01 mV of output shift. The row stayed
+   at 3.69 and 3.43 V, set by the NMOS pair device.
+9. With the keepers, a PMOS clamp (200/0.5 um) from each of fn1 and fn2 and an
+   NMOS clamp (80/0.5 um) from each of fp1 and fp2, each with its gate on a level
+   that follows the gate of its own pair device by a follower's gate-source
+   drop and I0/4 across rppd, and its drain on the pair's own common source.
+   The level across 550 um of rppd rose from 2.27 V above inp at tt to 2.75 V
+   at ff, which offsets the fall of the two gate-source drops, and the output
+   moved by 0.012 and 0.014 mV at 0.2 V at ff and tt. The row read 3.33 V at tt
+   and 3.59 V at ff, because the clamp's gate-source capacitance lifted the
+   level with fn2. With the PMOS-side levels on 300 um of rppd, opamp A latched
+   with inp at vdd at tt and its output at 2.18 V: the clamp on fp2 conducted,
+   pulled csp down to 0.44 V and steered the whole PMOS tail into fp2.
+10. The PMOS-side levels on 650 um of rppd, and each level held on the gate of
+    its pair device by about 0.5 pF of cap_cmim: 3.08, 2.87 and 3.27 V at
+    tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c, and the output moved by 0.01 mV
+    at both rail ends at ff. The worst device was then the PMOS-side clamp of
+    opamp A's replica (3.27 V gate-drain at ff). Other rows broke. The change
+    of inp's capacitance read 383, 410 and 321 fF against 75 fF, and the least
+    phase margin fell from 64.0, 66.1 and 60.8 to 56.8, 59.0 and 54.3 degrees,
+    under the 55 degrees of the phase margin row at ff. The ugf variation read
+    7.9, 8.7 and 11.0%. These figures come from ``signoff sim
+    signoff/igf.toml BENCH --corner CORNER`` for the clip, inp_cap and ugf
+    benches on the schematic of this form, at the three corners. A level sits
+    2.3 to 2.8 V above its pair's gate, so it meets the rail over most of the
+    common-mode range, where its capacitor is no longer carried by the
+    follower. That is the likely cause, but the capacitance was not split by
+    cause. The form was not kept.
+
+These clamps were not switched by the switch current. They drew their current
+from the pair's own common source, so a clamp could take no more than the tail
+that the switch would otherwise carry, and the level kept them off while the
+pair's gate stayed inside the common-mode range. In clipping they acted as an
+input of their own and stopped the outputs about 6 mV from the rails at ff.
+
+The keepers of form 8 are in the cell, because they hold the replicas' pairs
+at 3.0 V at the rail ends in normal operation, and every bench at the three
+corners (schematic) read as before or better with them. No clamp is in
+the cell. Form 10 shows that a level can be placed inside the
+window at every corner, but only with a capacitor that the input capacitance
+row and the phase margin can't carry, and form 9 without it misses at tt and
+ff. The row stays open in ``signoff/pending`` with the cell's own figures,
+3.43, 3.12 and 3.69 V. Drain cascodes biased from inp, with their gates
+allowed above vdd by a charge pump, are the candidate left.
 
 Transient operating points taken as solutions
 ---------------------------------------------

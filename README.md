@@ -59,19 +59,19 @@ from the drawn opamp, which does not exist yet, nor from the model. "A" and
 
 | Row | Limit | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c | Status |
 |---|---|---|---|---|---|
-| ugf variation over 0.2 V to vdd-0.2 V, A / B | at most 25% | 6.1 / 6.5% | 7.2 / 7.8% | 12.8 / 11.5% | met |
-| ugf variation, stretch | at most 12% | 6.5% | 7.8% | 12.8% | missed at ff (a stretch row gates nothing) |
+| ugf variation over 0.2 V to vdd-0.2 V, A / B | at most 25% | 6.2 / 6.5% | 7.4 / 7.7% | 12.8 / 11.6% | met |
+| ugf variation, stretch | at most 12% | 6.5% | 7.7% | 12.8% | missed at ff (a stretch row gates nothing) |
 | phase margin, least of A, B and B unloaded | at least 55 deg | 64.0 | 66.1 | 60.8 | met |
 | -3 dB edge | 3.8 to 6.5 MHz | 4.95 | 4.13 | 5.98 | met |
-| supply rejection at 1 MHz | at least 34 dB | 64.1 | 64.5 | 62.9 | met |
-| supply rejection at 10 MHz (stretch) | at least 20 dB | 53.6 | 51.5 | 53.0 | met |
+| supply rejection at 1 MHz | at least 34 dB | 64.0 | 64.4 | 62.8 | met |
+| supply rejection at 10 MHz (stretch) | at least 20 dB | 53.8 | 51.8 | 53.2 | met |
 | THD, 1 MHz, 2 Vpp | at most -46 dBc | -47.9 | -53.0 | -48.2 | met |
-| output noise, 1 kHz to 5 MHz | at most 250 uVrms | 94.4 | 93.5 | 93.0 | met |
-| output offset, \|mean\| + 3 sigma, 30 seeds | at most 20 mV | 6.9 | 6.6 | 7.3 | met |
-| supply current | at most 5 mA | 2.22 | | | met |
+| output noise, 1 kHz to 5 MHz | at most 250 uVrms | 94.5 | 93.6 | 93.1 | met |
+| output offset, \|mean\| + 3 sigma, 30 seeds | at most 20 mV | 6.3 | 6.0 | 6.7 | met |
+| supply current | at most 5 mA | 2.23 | 1.62 | 3.45 | met |
 | start-up after a 1 us or 100 us ramp | at most 10 us | 0 | 0 | 0 | met |
 | passband gain at 1 MHz, whole filter from power-up | -0.3 to 0.3 dB | -0.04 | -0.06 | -0.03 | met |
-| 20 MHz rejection, whole filter from power-up | at least 30 dB | 47.7 | 53.9 | 41.0 | met |
+| 20 MHz rejection, whole filter from power-up | at least 30 dB | 47.7 | 53.8 | 41.0 | met |
 | model edge against transistors | within 5% | | | | open, no model yet |
 
 Rows of the project's own:
@@ -82,7 +82,7 @@ Rows of the project's own:
 | largest gate voltage, two-tone run | at most 3.3 V | 2.22 | 2.00 | 2.51 | met |
 | largest gate voltage, input stepped to each rail | at most 3.3 V | 3.43 | 3.12 | 3.69 | open |
 | supply current after a dip to 2.0 V over before | at most 1.05 | 1.00 | 1.00 | 1.00 | met |
-| THD under mismatch, worst of 5 seeds | at most -46 dBc | -46.5 | -51.6 | -47.4 | met |
+| THD under mismatch, worst of 5 seeds | at most -46 dBc | -48.6 | -52.6 | -49.0 | met |
 | change of inp's capacitance over 0.2 V to vdd-0.2 V, opamp B | at most 75 fF | 70.8 | 69.0 | 73.9 | met |
 
 A start-up time of 0 means that the reference and both followers had settled
@@ -94,7 +94,7 @@ Budgets inside the opamp, from the make targets below on the same cells
 
 | Budget | Aim | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c | Status |
 |---|---|---|---|---|---|
-| least ft, A / B (`ugf` runs) | 60 MHz at tt, 50 at ss | 75.6 / 62.6 MHz | 66.3 / 55.2 MHz | 81.3 / 65.9 MHz | met |
+| least ft, A / B (`ugf` runs) | 60 MHz at tt, 50 at ss | 75.5 / 62.5 MHz | 66.2 / 55.2 MHz | 81.2 / 65.8 MHz | met |
 | ft variation over vdd/2 ± 1 V, A / B (`make gm UGF=...`) | at most 7% | 6.1 / 6.4% | 7.2 / 7.7% | 8.4 / 5.9% | open |
 | spread of the lone-pair plateaus and the middle in ft, A / B | at most 3% | 2.8 / 4.2% | 3.4 / 5.2% | 3.7 / 3.1% | open |
 | ft droop at 0.2 V from a rail, A / B | at most 5% | 1.8 / 1.4% | 0.5 / 0.0% | 7.4 / 7.0% | open |
