@@ -1,0 +1,265 @@
+import os
+import sys
+
+KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout"
+os.environ["KLAYOUT_PATH"] = KIT
+sys.path += [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python"]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
+    "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+LABEL = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25)}
+PIN = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2)}
+LEVEL = {"m2": "Metal2", "m3": "Metal3", "m4": "Metal4", "m5": "Metal5", "tm1": "TopMetal1"}
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+
+
+def nm(value):
+    return int(round(value * 200)) * 5
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(layout.layer(*LAYERS[layer])).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def label(cell, metal, text, x, y, size=0.3):
+    cell.shapes(layout.layer(*LABEL[metal])).insert(db.Text(text, nm(x), nm(y)))
+    h = size / 2
+    cell.shapes(layout.layer(*PIN[metal])).insert(db.Box(nm(x - h), nm(y - h), nm(x + h), nm(y + h)))
+
+
+def place(cell, child, x, y):
+    cell.insert(db.CellInstArray(child.cell_index(), db.Trans(nm(x), nm(y))))
+
+
+def pcell(name, **params):
+    return layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+
+
+def stack(cell, x, y, lower, upper, columns=2, rows=2):
+    """the kit's via stack, for the wide cuts down from the capacitor plates"""
+    child = layout.create_cell("via_stack", "SG13_dev", {"b_layer": LEVEL[lower], "t_layer": LEVEL[upper],
+                                                         "vn_columns": columns, "vn_rows": rows})
+    place(cell, child, x, y)
+
+
+def shapes_of(child, layer):
+    return sorted((b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000)
+                  for b in (p.bbox() for p in db.Region(child.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged().each()))
+
+
+def via(cell, x, y, lower, upper, size=0.19):
+    """a stack of single cuts at (x, y) from metal lower to metal upper, with the landing pads"""
+    cuts = {"m1": "via1", "m2": "via2", "m3": "via3", "m4": "via4"}
+    bottom, top = METALS.index(lower), METALS.index(upper)
+    for level in range(bottom, top):
+        h = size / 2
+        box(cell, cuts[METALS[level]], x - h, y - h, x + h, y + h)
+    for level in range(bottom, top + 1):
+        box(cell, METALS[level], x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+
+def hline(cell, metal, x1, x2, y, width=0.3):
+    box(cell, metal, x1, y - width / 2, x2, y + width / 2)
+
+
+def vline(cell, metal, x, y1, y2, width=0.3):
+    box(cell, metal, x - width / 2, y1, x + width / 2, y2)
+
+
+# devices
+
+def mos(cell, kind, x, y, w, l, ng, d, g, s, tracks, gate_y):
+    """one device with Activ's lower left corner at (x, y), drains and sources dropped on the
+    row's Metal2 tracks, gate fingers joined by a poly bar above the Activ"""
+    child = pcell("nmosHV" if kind == "n" else "pmosHV", w=f"{w}u", l=f"{l}u", ng=ng)
+    place(cell, child, x, y)
+    ws = round(w / ng, 4)
+    stripes = [b for b in shapes_of(child, "m1") if b[3] - b[1] > ws - 0.01]
+    for index, stripe in enumerate(stripes):
+        center = x + (stripe[0] + stripe[2]) / 2
+        net_y = tracks[s if index % 2 == 0 else d]
+        assert y + 0.2 < net_y < y + ws - 0.2, f"track of {s if index % 2 == 0 else d} misses the Activ"
+        box(cell, "m1", center - 0.105, net_y - 0.145, center + 0.105, net_y + 0.145)
+        box(cell, "via1", center - 0.095, net_y - 0.095, center + 0.095, net_y + 0.095)
+
+    fingers = shapes_of(child, "poly")
+    left, right = x + fingers[0][0], x + fingers[-1][2]
+    top = y + ws
+    box(cell, "poly", left, top + 0.12, right, top + 0.52)
+    count = max(1, int((right - left - 0.14 + 0.18) / 0.34))
+    start = (left + right) / 2 - (count * 0.34 - 0.18) / 2
+    for index in range(count):
+        cx = start + index * 0.34
+        box(cell, "cont", cx, top + 0.28, cx + 0.16, top + 0.44)
+    box(cell, "m1", left, top + 0.24, right, top + 0.48)
+    middle = (left + right) / 2
+    vline(cell, "m1", middle, top + 0.24, gate_y + 0.145, 0.26)
+    box(cell, "m1", middle - 0.13, gate_y - 0.145, middle + 0.13, gate_y + 0.145)
+    box(cell, "via1", middle - 0.095, gate_y - 0.095, middle + 0.095, gate_y + 0.095)
+    return x + max(b[2] for b in shapes_of(child, "activ"))
+
+
+def tap(cell, kind, x, y, height, net_y):
+    """a 1 um wide well or substrate tie, joined to the Metal2 track at net_y"""
+    child = pcell("ntap1" if kind == "p" else "ptap1", w="1u", l=f"{height}u")
+    # the kit's deck takes a tie carrying its "well" or "sub!" text for a device, which no
+    # schematic here holds, so the tie is made static and its text dropped
+    child = layout.cell(layout.convert_cell_to_static(child.cell_index()))
+    child.shapes(layout.layer(63, 0)).clear()
+    place(cell, child, x, y)
+    box(cell, "via1", x + 0.405, net_y - 0.095, x + 0.595, net_y + 0.095)
+    return x + 1.0
+
+
+def row(cell, kind, x, y, units, tracks, gate_tracks, bulk, gap=0.8, tap_height=None):
+    """units left to right; a unit is (w, l, ng, d, g, s) or "tap"; tracks and gate_tracks map
+    each net to a height over y. Returns the right end of the row and the top of its gates."""
+    high = max(unit[0] / unit[2] for unit in units if unit != "tap")
+    low = min(unit[0] / unit[2] for unit in units if unit != "tap")
+    tap_height = tap_height or low
+    absolute = {net: y + dy for net, dy in tracks.items()}
+    gates = {net: y + high + dy for net, dy in gate_tracks.items()}
+    cursor = x
+    for unit in units:
+        if unit == "tap":
+            cursor = tap(cell, kind, cursor, y, tap_height, absolute[bulk]) + gap
+        else:
+            w, l, ng, d, g, s = unit
+            cursor = mos(cell, kind, cursor, y, w, l, ng, d, g, s, absolute, gates[g]) + gap
+    right = cursor - gap
+    for net, net_y in absolute.items():
+        hline(cell, "m2", x, right, net_y)
+    for net, net_y in gates.items():
+        hline(cell, "m2", x, right, net_y)
+    top = max(gates.values()) + 0.15
+    box(cell, "tgo", x - 0.7, y - 0.8, right + 0.7, y + high + 0.9)
+    if kind == "p":
+        box(cell, "nwell", x - 0.7, y - 0.8, right + 0.7, y + high + 0.9)
+        devices = [unit for unit in units if unit != "tap"]
+        first = x + 1.0 + gap if units[0] == "tap" else x
+        last = right - 1.0 - gap if units[-1] == "tap" else right
+        box(cell, "psd", first - 0.18, y - 0.4, last + 0.18, y + high + 0.4)
+    return right, top
+
+
+def connect(cell, x, ys, metal="m3", width=0.3):
+    """a vertical line at x joining Metal2 tracks at the heights ys"""
+    vline(cell, metal, x, min(ys) - 0.15, max(ys) + 0.15, width)
+    for net_y in ys:
+        via(cell, x, net_y, "m2", metal)
+
+
+def supply(cell, metal, x1, x2, y):
+    hline(cell, metal, x1, x2, y, 2.0)
+
+
+# output stage
+
+def output_stage(labelled):
+    cell = layout.create_cell("igf_output")
+    nrow = {"vss": 0.45, "nd1": 1.05, "gp": 1.65, "gn": 2.25, "pab": 2.85, "nab": 3.45, "out": 4.05}
+    ngate = {"nd1": 0.9, "nab": 1.5, "nbias": 2.1, "gn": 2.7}
+    right_n, _ = row(cell, "n", 0, 0, [
+        "tap",
+        (14.4, 0.45, 6, "nd1", "nd1", "vss"),
+        (16, 0.5, 2, "nab", "nab", "nd1"),
+        (8, 0.5, 2, "gp", "nab", "gn"),
+        (10, 2, 2, "pab", "nbias", "vss"),
+        (120, 0.45, 12, "out", "gn", "vss"),
+        "tap"], nrow, ngate, "vss")
+
+    prow = {"vdd": 0.6, "out": 1.2, "gp": 1.8, "gn": 2.4, "pd1": 3.0, "pab": 3.6, "nab": 4.2}
+    pgate = {"pbias": 0.9, "pd1": 1.5, "pab": 2.1, "gp": 2.7}
+    py = 15
+    right_p, top = row(cell, "p", 0, py, [
+        "tap",
+        (30, 2, 4, "nab", "pbias", "vdd"),
+        (24, 0.4, 4, "pd1", "pd1", "vdd"),
+        (36, 0.5, 4, "pab", "pab", "pd1"),
+        (18, 0.5, 2, "gn", "pab", "gp"),
+        (200, 0.4, 20, "out", "gp", "vdd"),
+        "tap"], prow, pgate, "vdd")
+
+    n = {net: dy for net, dy in nrow.items()}
+    ng = {net: 10 + dy for net, dy in ngate.items()}
+    p = {net: py + dy for net, dy in prow.items()}
+    pg = {net: py + 10 + dy for net, dy in pgate.items()}
+
+    # stage wiring
+    connect(cell, 2.0, [n["nd1"], ng["nd1"]])
+    connect(cell, 2.7, [n["nab"], ng["nab"], p["nab"]])
+    connect(cell, 3.4, [n["gn"], ng["gn"], p["gn"]])
+    connect(cell, 4.1, [n["gp"], p["gp"], pg["gp"]])
+    connect(cell, 4.8, [n["pab"], p["pab"], pg["pab"]])
+    connect(cell, 5.5, [p["pd1"], pg["pd1"]])
+    hline(cell, "m2", right_n, 43.0, n["out"])
+    hline(cell, "m2", right_p, 43.0, p["out"])
+    connect(cell, 43.0, [n["out"], p["out"], 6.0])
+    connect(cell, 30.0, [n["out"], p["out"]])
+
+    # compensation
+    cap_x, cap_d = 47.0, 77.5
+    place(cell, pcell("cmim", w="27.5u", l="27.5u"), cap_x, 0)
+    place(cell, pcell("cmim", w="12.7u", l="12.7u"), cap_d, 0)
+    box(cell, "tm1", cap_x - 3.0, 5.0, cap_x + 1.0, 7.0)
+    stack(cell, cap_x - 2.2, 6.0, "m2", "tm1")
+    hline(cell, "m2", 43.0, cap_x - 2.2, 6.0)
+    box(cell, "m5", cap_x + 2.0, -3.0, cap_x + 4.0, 0)
+    stack(cell, cap_x + 3.0, -2.0, "m2", "m5")
+    box(cell, "tm1", cap_d + 2.0, -3.0, cap_d + 4.0, 1.0)
+    stack(cell, cap_d + 3.0, -2.0, "m2", "tm1")
+    hline(cell, "m2", cap_x + 3.0, cap_d + 3.0, -2.0)
+    box(cell, "m5", cap_d + 2.0, 12.7, cap_d + 4.0, 32.0)
+    stack(cell, cap_d + 3.0, 31.0, "m4", "m5")
+
+    # supplies
+    width = cap_d + 13.3
+    supply(cell, "m4", -1.0, width, 31.0)
+    supply(cell, "m4", -1.0, width, -5.0)
+    for x in (8.0, 20.0, 36.0):
+        vline(cell, "m3", x, p["vdd"] - 0.15, 31.0)
+        via(cell, x, p["vdd"], "m2", "m3")
+        via(cell, x, 31.0, "m3", "m4")
+    for x in (8.0, 20.0):
+        vline(cell, "m3", x, -5.0, n["vss"] + 0.15)
+        via(cell, x, n["vss"], "m2", "m3")
+        via(cell, x, -5.0, "m3", "m4")
+
+    if labelled:
+        label(cell, "m4", "vdd", 0, 31.0)
+        label(cell, "m4", "vss", 0, -5.0)
+        label(cell, "m2", "nbias", 1.0, ng["nbias"])
+        label(cell, "m2", "pbias", 1.0, pg["pbias"])
+        label(cell, "m2", "gp", 1.0, n["gp"])
+        label(cell, "m2", "gn", 1.0, n["gn"])
+        label(cell, "m2", "fp2", cap_x + 10.0, -2.0)
+        label(cell, "m2", "out", 40.0, n["out"])
+    return cell
+
+
+BLOCKS = {"igf_output": output_stage}
+
+
+def main():
+    target, name = sys.argv[1], (sys.argv[2] if len(sys.argv) > 2 else "igf_opamp")
+    top = BLOCKS[name](labelled=True)
+    os.makedirs(os.path.dirname(os.path.abspath(target)), exist_ok=True)
+    keep = {top.cell_index()} | set(top.called_cells())
+    for index in [c.cell_index() for c in layout.each_cell()]:
+        if index not in keep and layout.is_valid_cell_index(index):
+            layout.delete_cell(index)
+    layout.write(target)
+
+
+if __name__ == "__main__":
+    main()
