@@ -121,35 +121,35 @@ def tap(cell, kind, x, y, height, net_y):
     return x + 1.0
 
 
-def row(cell, kind, x, y, units, tracks, gate_tracks, bulk, gap=0.8, tap_height=None):
-    """units left to right; a unit is (w, l, ng, d, g, s) or "tap"; tracks and gate_tracks map
-    each net to a height over y. Returns the right end of the row and the top of its gates."""
+def row(cell, kind, x, y, units, tracks, gate_tracks, bulk, reach=None, gap=0.8, well=True):
+    """units left to right; a unit is (w, l, ng, d, g, s) or "tap"; tracks and gate_tracks give
+    each net a height over y, and the Metal2 tracks run on to reach. Returns the right end of the
+    devices and the absolute heights of the tracks and of the gate tracks."""
     high = max(unit[0] / unit[2] for unit in units if unit != "tap")
     low = min(unit[0] / unit[2] for unit in units if unit != "tap")
-    tap_height = tap_height or low
     absolute = {net: y + dy for net, dy in tracks.items()}
     gates = {net: y + high + dy for net, dy in gate_tracks.items()}
-    cursor = x
+    cursor, spans = x, [[]]
     for unit in units:
         if unit == "tap":
-            cursor = tap(cell, kind, cursor, y, tap_height, absolute[bulk]) + gap
+            cursor = tap(cell, kind, cursor, y, low, absolute[bulk]) + gap
+            spans.append([])
         else:
             w, l, ng, d, g, s = unit
+            start = cursor
             cursor = mos(cell, kind, cursor, y, w, l, ng, d, g, s, absolute, gates[g]) + gap
+            spans[-1] += [start, cursor - gap]
     right = cursor - gap
-    for net, net_y in absolute.items():
-        hline(cell, "m2", x, right, net_y)
-    for net, net_y in gates.items():
-        hline(cell, "m2", x, right, net_y)
-    top = max(gates.values()) + 0.15
+    for net_y in list(absolute.values()) + list(gates.values()):
+        hline(cell, "m2", x, reach or right, net_y)
     box(cell, "tgo", x - 0.7, y - 0.8, right + 0.7, y + high + 0.9)
     if kind == "p":
-        box(cell, "nwell", x - 0.7, y - 0.8, right + 0.7, y + high + 0.9)
-        devices = [unit for unit in units if unit != "tap"]
-        first = x + 1.0 + gap if units[0] == "tap" else x
-        last = right - 1.0 - gap if units[-1] == "tap" else right
-        box(cell, "psd", first - 0.18, y - 0.4, last + 0.18, y + high + 0.4)
-    return right, top
+        if well:
+            box(cell, "nwell", x - 0.7, y - 0.8, right + 0.7, y + high + 0.9)
+        for span in spans:
+            if span:
+                box(cell, "psd", min(span) - 0.18, y - 0.4, max(span) + 0.18, y + high + 0.4)
+    return right, absolute, gates
 
 
 def connect(cell, x, ys, metal="m3", width=0.3):
@@ -169,7 +169,7 @@ def output_stage(labelled):
     cell = layout.create_cell("igf_output")
     nrow = {"vss": 0.45, "nd1": 1.05, "gp": 1.65, "gn": 2.25, "pab": 2.85, "nab": 3.45, "out": 4.05}
     ngate = {"nd1": 0.9, "nab": 1.5, "nbias": 2.1, "gn": 2.7}
-    right_n, _ = row(cell, "n", 0, 0, [
+    right_n, n, ng = row(cell, "n", 0, 0, [
         "tap",
         (14.4, 0.45, 6, "nd1", "nd1", "vss"),
         (16, 0.5, 2, "nab", "nab", "nd1"),
@@ -181,7 +181,7 @@ def output_stage(labelled):
     prow = {"vdd": 0.6, "out": 1.2, "gp": 1.8, "gn": 2.4, "pd1": 3.0, "pab": 3.6, "nab": 4.2}
     pgate = {"pbias": 0.9, "pd1": 1.5, "pab": 2.1, "gp": 2.7}
     py = 15
-    right_p, top = row(cell, "p", 0, py, [
+    right_p, p, pg = row(cell, "p", 0, py, [
         "tap",
         (30, 2, 4, "nab", "pbias", "vdd"),
         (24, 0.4, 4, "pd1", "pd1", "vdd"),
@@ -189,11 +189,6 @@ def output_stage(labelled):
         (18, 0.5, 2, "gn", "pab", "gp"),
         (200, 0.4, 20, "out", "gp", "vdd"),
         "tap"], prow, pgate, "vdd")
-
-    n = {net: dy for net, dy in nrow.items()}
-    ng = {net: 10 + dy for net, dy in ngate.items()}
-    p = {net: py + dy for net, dy in prow.items()}
-    pg = {net: py + 10 + dy for net, dy in pgate.items()}
 
     # stage wiring
     connect(cell, 2.0, [n["nd1"], ng["nd1"]])
@@ -247,7 +242,93 @@ def output_stage(labelled):
     return cell
 
 
-BLOCKS = {"igf_output": output_stage}
+# summing stage
+
+def resistor(cell, x, y, l, w=2):
+    """a straight rppd with its body's lower left corner at (x, y); returns its head heights"""
+    place(cell, pcell("rppd", w=f"{w}u", l=f"{l}u", b=0), x, y)
+    return y - 0.28, y + l + 0.28
+
+
+def summing_stage(labelled):
+    cell = layout.create_cell("igf_summing")
+    reach = 59.0
+
+    # sinks, common centroid over two rows
+    a, b = (11.5, 2.8, 2, "fp1", "tb", "vss"), (11.5, 2.8, 2, "fp2", "tb", "vss")
+    sink_tracks, sink_gates = {"vss": 0.6, "fp1": 1.4, "fp2": 2.2}, {"tb": 0.9}
+    _, n1, g1 = row(cell, "n", 0, 0, ["tap", a, b, b, a, "tap"], sink_tracks, sink_gates, "vss", reach)
+    _, n2, g2 = row(cell, "n", 0, 9, ["tap", b, a, a, b, "tap"], sink_tracks, sink_gates, "vss", reach)
+
+    # nmos cascodes
+    a, b = (20, 0.5, 5, "tb", "midn", "fp1"), (20, 0.5, 5, "gn", "midn", "fp2")
+    _, n3, g3 = row(cell, "n", 0, 18, ["tap", a, b, a, b, "tap", b, a, b, a, "tap"],
+                    {"vss": 3.0, "fp1": 0.6, "fp2": 1.2, "tb": 1.8, "gn": 2.4}, {"midn": 0.9}, "vss", reach)
+
+    # pmos cascodes over two rows, then the sources, all in one well
+    a, b = (30, 0.5, 6, "ta", "midp", "fn1"), (30, 0.5, 6, "gp", "midp", "fn2")
+    cascode_tracks = {"fn1": 0.6, "fn2": 1.2, "ta": 1.8, "gp": 2.4, "vdd": 3.0}
+    right, p1, h1 = row(cell, "p", 0, 28, ["tap", a, b, a, "tap", b, a, b, "tap"], cascode_tracks, {"midp": 0.9}, "vdd", reach)
+    _, p2, h2 = row(cell, "p", 0, 37, ["tap", b, a, b, "tap", a, b, a, "tap"], cascode_tracks, {"midp": 0.9}, "vdd", reach)
+    a, b = (15.5, 1.2, 2, "fn1", "ta", "vdd"), (15.5, 1.2, 2, "fn2", "ta", "vdd")
+    right_p3, p3, h3 = row(cell, "p", 0, 46, ["tap", a, b, a, b, "tap", b, a, b, a, "tap"],
+                           {"vdd": 0.6, "fn1": 1.4, "fn2": 2.2}, {"ta": 0.9}, "vdd", reach)
+    box(cell, "nwell", -0.7, 27.2, max(right, right_p3) + 0.7, 46 + 7.75 + 0.9)
+
+    # bias chain: xr3 is drawn as three equal segments in series
+    bottom_1, top_1 = resistor(cell, 60, 8, 16)
+    bottom_a, top_a = resistor(cell, 63, 4.7, 36)
+    resistor(cell, 66, 4.7, 36)
+    bottom_c, top_c = resistor(cell, 69, 4.7, 36)
+    bottom_2, top_2 = resistor(cell, 72, 14, 18)
+    hline(cell, "m1", 63.0, 68.0, bottom_a)
+    hline(cell, "m1", 66.0, 71.0, top_a)
+
+    # channel, crossed by every track; the heads sit between the tracks
+    x = [50.5 + 0.7 * k for k in range(12)]
+    vss, fp1, fp2, tb, gn, midn, midp, ta, gp, fn1, fn2, vdd = x
+    connect(cell, fp1, [n1["fp1"], n2["fp1"], n3["fp1"]])
+    connect(cell, fp2, [n1["fp2"], n2["fp2"], n3["fp2"]])
+    connect(cell, tb, [g1["tb"], g2["tb"], n3["tb"], top_2])
+    connect(cell, gn, [n3["gn"], n3["gn"] + 1.2])
+    connect(cell, midn, [g3["midn"], bottom_c, bottom_2])
+    connect(cell, midp, [h1["midp"], h2["midp"], top_1, top_a])
+    connect(cell, ta, [p1["ta"], p2["ta"], h3["ta"], bottom_1])
+    connect(cell, gp, [p1["gp"], p2["gp"]])
+    connect(cell, fn1, [p1["fn1"], p2["fn1"], p3["fn1"]])
+    connect(cell, fn2, [p1["fn2"], p2["fn2"], p3["fn2"]])
+    for net_x, head, end in ((tb, top_2, 73.0), (midn, bottom_c, 70.0), (midn, bottom_2, 73.0),
+                             (midp, top_1, 61.0), (midp, top_a, 64.0), (ta, bottom_1, 61.0)):
+        hline(cell, "m2", net_x, end, head)
+        via(cell, end, head, "m1", "m2")
+
+    # supplies
+    supply(cell, "m4", -1.0, 76.0, -4.0)
+    supply(cell, "m4", -1.0, 76.0, 58.0)
+    connect(cell, vss, [n1["vss"], n2["vss"], n3["vss"]])
+    vline(cell, "m3", vss, -4.0, n1["vss"])
+    via(cell, vss, -4.0, "m3", "m4")
+    connect(cell, vdd, [p1["vdd"], p2["vdd"], p3["vdd"]])
+    for net_x in (vdd, 12.0, 30.0):
+        vline(cell, "m3", net_x, p3["vdd"], 58.0)
+        via(cell, net_x, 58.0, "m3", "m4")
+    via(cell, 12.0, p3["vdd"], "m2", "m3")
+    via(cell, 30.0, p3["vdd"], "m2", "m3")
+    for net_x in (12.0, 30.0):
+        vline(cell, "m3", net_x, -4.0, n1["vss"])
+        via(cell, net_x, n1["vss"], "m2", "m3")
+        via(cell, net_x, -4.0, "m3", "m4")
+
+    if labelled:
+        label(cell, "m4", "vdd", 0, 58.0)
+        label(cell, "m4", "vss", 0, -4.0)
+        for name, net_x, net_y in (("fn1", fn1, p3["fn1"]), ("fn2", fn2, p3["fn2"]), ("fp1", fp1, n1["fp1"]),
+                                   ("fp2", fp2, n1["fp2"]), ("gp", gp, p1["gp"]), ("gn", gn, n3["gn"])):
+            label(cell, "m3", name, net_x, net_y)
+    return cell
+
+
+BLOCKS = {"igf_output": output_stage, "igf_summing": summing_stage}
 
 
 def main():
