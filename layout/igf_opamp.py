@@ -328,7 +328,123 @@ def summing_stage(labelled):
     return cell
 
 
-BLOCKS = {"igf_output": output_stage, "igf_summing": summing_stage}
+# input stage
+
+def input_stage(labelled, name="igf_input"):
+    cell = layout.create_cell(name)
+    reach = 86.0
+
+    # nmos pair, common centroid over two rows with dummies at both ends
+    dummy = (6.75, 1.5, 2, "vss", "vss", "vss")
+    a, b = (6.75, 1.5, 2, "fn1", "inn", "csn"), (6.75, 1.5, 2, "fn2", "inp", "csn")
+    pair_tracks, pair_gates = {"vss": 0.6, "csn": 1.2, "fn1": 1.8, "fn2": 2.4}, {"vss": 0.9, "inn": 1.5, "inp": 2.1}
+    _, r1, g1 = row(cell, "n", 0, 0, ["tap", dummy, a, b, b, a, dummy, "tap"], pair_tracks, pair_gates, "vss", reach)
+    _, r2, g2 = row(cell, "n", 0, 7, ["tap", dummy, b, a, a, b, dummy, "tap"], pair_tracks, pair_gates, "vss", reach)
+
+    # switch level: pair replica, its triode foot and the pmos level's feed
+    replica = (6.75, 1.5, 2, "vrn", "vrn", "xrn")
+    foot, feed = (10, 2, 2, "xrn", "vrn", "vss"), (10, 2, 2, "vrp", "nbias", "vss")
+    _, r3, g3 = row(cell, "n", 0, 14, ["tap"] + [replica] * 4 + ["tap"] + [replica] * 4 + ["tap", foot, foot, feed, feed, "tap"],
+                    {"vss": 0.6, "xrn": 1.2, "vrn": 1.8, "vrp": 2.4}, {"vrn": 0.9, "nbias": 1.5}, "vss", reach)
+
+    # nmos tail, its switch and the mirror from the pmos switch, mirror input in the middle
+    dummy = (10, 2, 2, "vss", "vss", "vss")
+    output, tail, mirror = (10, 2, 2, "csn", "dsp", "vss"), (10, 2, 2, "csn", "nbias", "vss"), (10, 2, 2, "dsp", "dsp", "sdp")
+    switch = (18, 1.5, 2, "dsn", "vrn", "csn")
+    _, r4, g4 = row(cell, "n", 0, 22, ["tap", dummy, output, switch, tail, mirror, "tap", switch, mirror, tail, switch, output, dummy, "tap"],
+                    {"vss": 0.6, "csn": 1.2, "dsp": 1.8, "sdp": 2.4, "dsn": 3.0}, {"vss": 0.9, "nbias": 1.5, "dsp": 2.1, "vrn": 2.7},
+                    "vss", reach)
+
+    # latch guard mirror, diode in the middle
+    guard, diode = (10, 2, 2, "dsp", "gk", "vss"), (10, 2, 2, "gk", "gk", "vss")
+    _, r5, g5 = row(cell, "n", 0, 35.5, ["tap"] + [guard] * 4 + [diode, "tap", diode] + [guard] * 4 + ["tap"],
+                    {"vss": 0.6, "dsp": 1.2, "gk": 1.8}, {"gk": 0.9}, "vss", reach)
+
+    # pmos pair and its switch in the pair's well, common centroid with dummies
+    dummy = (6.5, 0.5, 1, "csp", "csp", "csp")
+    a, b = (6.5, 0.5, 1, "fp1", "inn", "csp"), (6.5, 0.5, 1, "fp2", "inp", "csp")
+    switch = (13, 0.5, 1, "dsp", "vrp", "csp")
+    pair_tracks, pair_gates = {"csp": 0.6, "fp1": 1.2, "fp2": 1.8, "dsp": 2.4}, {"csp": 0.9, "inn": 1.5, "inp": 2.1, "vrp": 2.7}
+    right, r6, g6 = row(cell, "p", 0, 45, ["tap", switch, dummy, a, b, b, a, dummy, switch, "tap"], pair_tracks, pair_gates, "csp", reach)
+    _, r7, g7 = row(cell, "p", 0, 62, ["tap", switch, dummy, b, a, a, b, dummy, switch, "tap"], pair_tracks, pair_gates, "csp", reach)
+    box(cell, "nwell", -0.7, 45 + 13 + 0.9, right + 0.7, 62 - 0.8)
+
+    # pmos pair replica in its own well
+    replica = (6.5, 0.5, 1, "vrp", "vrp", "xrp")
+    _, r9, g9 = row(cell, "p", 0, 80.5, ["tap"] + [replica] * 8 + ["tap"], {"xrp": 0.6, "vrp": 1.2}, {"vrp": 0.9}, "xrp", reach)
+
+    # guard cascode in its own well, bulk on gc
+    cascode = (15, 2, 2, "gk", "vrn", "gc")
+    _, r13, g13 = row(cell, "p", 0, 91, ["tap"] + [cascode] * 4 + ["tap"], {"gc": 0.6, "gk": 1.2}, {"vrn": 0.9}, "gc", reach)
+
+    # pmos tail, the mirror from the nmos switch and the guard's copy, over two rows
+    dummy = (15, 2, 2, "vdd", "vdd", "vdd")
+    tail, output = (15, 2, 2, "csp", "pbias", "vdd"), (15, 2, 2, "csp", "dsn", "vdd")
+    copy, mirror = (15, 2, 2, "gc", "dsn", "vdd"), (15, 2, 2, "dsn", "dsn", "sdn")
+    tail_tracks = {"vdd": 0.6, "csp": 1.2, "dsn": 1.8, "sdn": 2.4, "gc": 3.0}
+    tail_gates = {"vdd": 0.9, "pbias": 1.5, "dsn": 2.1}
+    units = ["tap", dummy, tail, output, copy, mirror, "tap", mirror, copy, output, tail, dummy, "tap"]
+    right, r10, g10 = row(cell, "p", 0, 102.5, units, tail_tracks, tail_gates, "vdd", reach)
+    _, r11, g11 = row(cell, "p", 0, 114, units, tail_tracks, tail_gates, "vdd", reach)
+
+    # level feeds and the pmos level's triode foot
+    feed, foot = (15, 2, 2, "vrn", "pbias", "vdd"), (15, 2, 2, "xrp", "vrp", "vdd")
+    right_12, r12, g12 = row(cell, "p", 0, 125.5, ["tap"] + [feed] * 4 + ["tap"] + [foot] * 4 + ["tap"],
+                             {"vdd": 0.6, "vrn": 1.2, "xrp": 1.8}, {"pbias": 0.9, "vrp": 1.5}, "vdd", reach)
+    for lower, upper in ((102.5, 114), (114, 125.5)):
+        box(cell, "nwell", -0.7, lower + 7.5 + 0.9, min(right, right_12) + 0.7, upper - 0.8)
+
+    # degeneration resistors
+    low_p, high_p = resistor(cell, 88, 1, 39, 4)
+    low_n, high_n = resistor(cell, 94, 96, 37, 4)
+
+    # channel
+    names = ["vss", "csn", "fn1", "fn2", "inn", "inp", "xrn", "vrn", "vrp", "nbias", "dsp", "dsn",
+             "gk", "csp", "fp1", "fp2", "xrp", "gc", "vdd", "pbias", "sdp", "sdn"]
+    x = {net: 71.0 + 0.7 * k for k, net in enumerate(names)}
+    joins = {net: [] for net in names}
+    for tracks in (r1, g1, r2, g2, r3, g3, r4, g4, r5, g5, r6, g6, r7, g7, r9, g9, r13, g13, r10, g10, r11, g11, r12, g12):
+        for net, net_y in tracks.items():
+            joins[net].append(net_y)
+    joins["sdp"].append(high_p)
+    joins["sdn"].append(low_n)
+    for net in names:
+        connect(cell, x[net], joins[net])
+    hline(cell, "m2", x["sdp"], 90.0, high_p)
+    via(cell, 90.0, high_p, "m1", "m2")
+    hline(cell, "m2", x["sdn"], 96.0, low_n)
+    via(cell, 96.0, low_n, "m1", "m2")
+
+    # supplies
+    supply(cell, "m4", -1.0, 99.0, -4.0)
+    supply(cell, "m4", -1.0, 99.0, 139.0)
+    via(cell, 90.0, low_p, "m1", "m3")
+    vline(cell, "m3", 90.0, -4.0, low_p)
+    via(cell, 90.0, -4.0, "m3", "m4")
+    via(cell, 96.0, high_n, "m1", "m3")
+    vline(cell, "m3", 96.0, high_n, 139.0)
+    via(cell, 96.0, 139.0, "m3", "m4")
+    vline(cell, "m3", x["vss"], -4.0, min(joins["vss"]))
+    via(cell, x["vss"], -4.0, "m3", "m4")
+    vline(cell, "m3", x["vdd"], max(joins["vdd"]), 139.0)
+    via(cell, x["vdd"], 139.0, "m3", "m4")
+    for net_x in (10.0, 30.0, 50.0):
+        vline(cell, "m3", net_x, -4.0, r1["vss"])
+        via(cell, net_x, r1["vss"], "m2", "m3")
+        via(cell, net_x, -4.0, "m3", "m4")
+        vline(cell, "m3", net_x, r12["vdd"], 139.0)
+        via(cell, net_x, r12["vdd"], "m2", "m3")
+        via(cell, net_x, 139.0, "m3", "m4")
+
+    if labelled:
+        label(cell, "m4", "vdd", 0, 139.0)
+        label(cell, "m4", "vss", 0, -4.0)
+        for net in ("nbias", "pbias", "inp", "inn", "fn1", "fn2", "fp1", "fp2"):
+            label(cell, "m3", net, x[net], joins[net][0])
+    return cell
+
+
+BLOCKS = {"igf_output": output_stage, "igf_summing": summing_stage, "igf_input": input_stage}
 
 
 def main():
