@@ -1,14 +1,26 @@
 PYTHON ?= python3
+# the layout needs KLayout's Python module and the kit's PCells
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 export PDK_ROOT ?= /opt/pdk
 
 CELLS := $(wildcard cells/igf_*.spice)
 CORNER ?= tt_3v3_27c
 
-.PHONY: all build gmid gm psrr-opamp offset-sys offset-shares nodesets crossings sim test signoff check clean
+.PHONY: all build klayout-lvs layout-png gmid gm psrr-opamp offset-sys offset-shares nodesets crossings sim test signoff check clean
 
 all: build
 
-build: build/ugf/nodeset.inc build/vgs/probe.inc
+build: build/ugf/nodeset.inc build/vgs/probe.inc build/gds/igf_opamp.gds
+
+build/gds/igf_opamp.gds: layout/igf_opamp.py
+	$(LAYOUT_PYTHON) layout/igf_opamp.py $@
+
+# the kit's KLayout LVS deck against igf_opamp's netlists without the wire loads
+klayout-lvs: build/gds/igf_opamp.gds
+	$(LAYOUT_PYTHON) tools/klayout_lvs.py $< igf_opamp build/klayout_lvs
+
+layout-png: build/gds/igf_opamp.gds
+	$(LAYOUT_PYTHON) tools/layout_png.py $< igf_opamp doc/igf_opamp.png 900
 
 build/ugf/nodeset.inc: benches/ugf.sp tools/nodeset.py $(CELLS)
 	$(PYTHON) tools/nodeset.py benches/ugf.sp $@

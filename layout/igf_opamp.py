@@ -14,8 +14,8 @@ LAYERS = {
     "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
 }
 METALS = ["m1", "m2", "m3", "m4", "m5"]
-LABEL = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25)}
-PIN = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2)}
+LABEL = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25)}
+PIN = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2), "m5": (67, 2)}
 LEVEL = {"m2": "Metal2", "m3": "Metal3", "m4": "Metal4", "m5": "Metal5", "tm1": "TopMetal1"}
 
 layout = db.Layout()
@@ -65,7 +65,9 @@ def via(cell, x, y, lower, upper, size=0.19):
         h = size / 2
         box(cell, cuts[METALS[level]], x - h, y - h, x + h, y + h)
     for level in range(bottom, top + 1):
-        box(cell, METALS[level], x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        # a pad that no line passes through is stretched to the minimum metal area
+        h = 0.25 if bottom < level < top else 0.15
+        box(cell, METALS[level], x - 0.15, y - h, x + 0.15, y + h)
 
 
 def hline(cell, metal, x1, x2, y, width=0.3):
@@ -154,6 +156,8 @@ def row(cell, kind, x, y, units, tracks, gate_tracks, bulk, reach=None, gap=0.8,
 
 def connect(cell, x, ys, metal="m3", width=0.3):
     """a vertical line at x joining Metal2 tracks at the heights ys"""
+    if len(ys) < 2:
+        return
     vline(cell, metal, x, min(ys) - 0.15, max(ys) + 0.15, width)
     for net_y in ys:
         via(cell, x, net_y, "m2", metal)
@@ -290,7 +294,8 @@ def summing_stage(labelled):
     connect(cell, fp1, [n1["fp1"], n2["fp1"], n3["fp1"]])
     connect(cell, fp2, [n1["fp2"], n2["fp2"], n3["fp2"]])
     connect(cell, tb, [g1["tb"], g2["tb"], n3["tb"], top_2])
-    connect(cell, gn, [n3["gn"], n3["gn"] + 1.2])
+    connect(cell, gn, [n3["gn"], n3["gn"]])
+    vline(cell, "m3", gn, n3["gn"], n3["gn"] + 1.2)
     connect(cell, midn, [g3["midn"], bottom_c, bottom_2])
     connect(cell, midp, [h1["midp"], h2["midp"], top_1, top_a])
     connect(cell, ta, [p1["ta"], p2["ta"], h3["ta"], bottom_1])
@@ -444,7 +449,155 @@ def input_stage(labelled, name="igf_input"):
     return cell
 
 
-BLOCKS = {"igf_output": output_stage, "igf_summing": summing_stage, "igf_input": input_stage}
+# common-mode return
+
+def return_stage(labelled):
+    cell = layout.create_cell("igf_return")
+    reach = 103.5
+
+    # nmos mirrors, diode halves in the middle of each row
+    one, two, diode = (24, 3, 3, "fp1", "fpg", "vss"), (24, 3, 3, "fp2", "fpg", "vss"), (24, 3, 3, "fpr", "fpr", "vss")
+    tracks, gates = {"vss": 0.6, "fp1": 1.2, "fp2": 1.8, "fpr": 2.4}, {"fpr": 0.9, "fpg": 1.5}
+    _, n1, g1 = row(cell, "n", 0, 0, ["tap", one, two, diode, diode, "tap", diode, diode, two, one, "tap"], tracks, gates, "vss", reach)
+    _, n2, g2 = row(cell, "n", 0, 11, ["tap", two, one, diode, diode, "tap", diode, diode, one, two, "tap"], tracks, gates, "vss", reach)
+
+    # pmos mirrors in one well
+    one, two, diode = (36, 1.8, 4, "fn1", "fng", "vdd"), (36, 1.8, 4, "fn2", "fng", "vdd"), (36, 1.8, 4, "fnr", "fnr", "vdd")
+    tracks, gates = {"vdd": 0.6, "fn1": 1.2, "fn2": 1.8, "fnr": 2.4}, {"fnr": 0.9, "fng": 1.5}
+    right, p1, h1 = row(cell, "p", 0, 24, ["tap", one, two, diode, diode, "tap", diode, diode, two, one, "tap"], tracks, gates, "vdd", reach)
+    _, p2, h2 = row(cell, "p", 0, 36.5, ["tap", two, one, diode, diode, "tap", diode, diode, one, two, "tap"], tracks, gates, "vdd", reach)
+    box(cell, "nwell", -0.7, 24 + 9 + 0.9, right + 0.7, 36.5 - 0.8)
+
+    # gate resistors
+    low_p, high_p = resistor(cell, 105, 4.5, 60)
+    low_n, high_n = resistor(cell, 108, 5.5, 60)
+
+    # channel
+    names = ["vss", "fp1", "fp2", "vdd", "fn1", "fn2", "fpr", "fpg", "fnr", "fng"]
+    x = {net: 96.5 + 0.7 * k for k, net in enumerate(names)}
+    joins = {net: [] for net in names}
+    for tracks in (n1, g1, n2, g2, p1, h1, p2, h2):
+        for net, net_y in tracks.items():
+            joins[net].append(net_y)
+    for net, end, head in (("fpr", 106.0, low_p), ("fpg", 106.0, high_p), ("fnr", 109.0, low_n), ("fng", 109.0, high_n)):
+        joins[net].append(head)
+        hline(cell, "m2", x[net], end, head)
+        via(cell, end, head, "m1", "m2")
+    for net in names:
+        connect(cell, x[net], joins[net])
+
+    # supplies
+    supply(cell, "m4", -1.0, 111.0, -4.0)
+    supply(cell, "m4", -1.0, 111.0, 70.0)
+    for net_x in (x["vss"], 20.0, 60.0):
+        vline(cell, "m3", net_x, -4.0, n1["vss"])
+        via(cell, net_x, -4.0, "m3", "m4")
+    for net_x in (x["vdd"], 20.0, 60.0):
+        vline(cell, "m3", net_x, p2["vdd"], 70.0)
+        via(cell, net_x, 70.0, "m3", "m4")
+    for net_x in (20.0, 60.0):
+        via(cell, net_x, n1["vss"], "m2", "m3")
+        via(cell, net_x, p2["vdd"], "m2", "m3")
+
+    if labelled:
+        label(cell, "m4", "vdd", 0, 70.0)
+        label(cell, "m4", "vss", 0, -4.0)
+    return cell, {net: (x[net], joins[net]) for net in names}
+
+
+# opamp
+
+def jog(cell, net_x, points):
+    """a Metal5 column at net_x with Metal4 branches to Metal3 pins; points are (x, y) of the pins"""
+    ys = [y for _, y in points]
+    vline(cell, "m5", net_x, min(ys) - 0.15, max(ys) + 0.15)
+    for x, y in points:
+        hline(cell, "m4", min(x, net_x), max(x, net_x), y)
+        via(cell, net_x, y, "m4", "m5")
+        via(cell, x, y, "m3", "m4")
+
+
+def opamp():
+    cell = layout.create_cell("igf_opamp")
+    stage = input_stage(False)
+    summing, output = summing_stage(False), output_stage(False)
+    cmr, pins = return_stage(False)
+    place(cell, stage, 0, 0)
+    place(cell, stage, 104, 0)
+    place(cell, summing, 212, 6)
+    place(cell, output, 212, 75)
+    place(cell, cmr, 212, 115)
+
+    def ret(net, y):
+        return (212 + pins[net][0], y)
+
+    # inputs and bias
+    hline(cell, "m4", -2.0, 74.5, 40.0)
+    via(cell, 74.5, 40.0, "m3", "m4")
+    hline(cell, "m4", -2.0, 178.5, 42.0)
+    for x in (73.8, 177.8, 178.5):
+        via(cell, x, 42.0, "m3", "m4")
+    hline(cell, "m4", -2.0, 77.3, 26.0)
+    hline(cell, "m4", -2.0, 84.3, 120.0)
+    for x in (224.0,):
+        via(cell, x, 87.1, "m2", "m4")
+        via(cell, x, 100.9, "m2", "m4")
+    jog(cell, 190.0, [(77.3, 26.0), (181.3, 26.0), (224.0, 87.1)])
+    jog(cell, 191.0, [(84.3, 120.0), (188.3, 120.0), (224.0, 100.9)])
+
+    # folding nodes
+    jog(cell, 192.0, [(72.4, 3.0), (268.8, 36.0), ret("fn1", 144.0)])
+    jog(cell, 193.0, [(73.1, 5.0), (269.5, 38.0), ret("fn2", 146.0)])
+    jog(cell, 194.0, [(80.8, 50.0), (263.2, 12.0), ret("fp1", 118.0)])
+    jog(cell, 195.0, [(81.5, 52.0), (263.9, 14.0), ret("fp2", 120.0)])
+    hline(cell, "m4", 195.0, 262.0, 73.0)
+    via(cell, 195.0, 73.0, "m4", "m5")
+    vline(cell, "m5", 195.0, 52.0, 73.0)
+
+    # common-mode return
+    jog(cell, 196.0, [(176.4, 8.0), (177.1, 8.0), ret("fnr", 152.0)])
+    jog(cell, 197.0, [(184.8, 56.0), (185.5, 56.0), ret("fpr", 130.0)])
+
+    # output gates
+    via(cell, 224.0, 76.65, "m2", "m4")
+    via(cell, 226.0, 77.25, "m2", "m4")
+    jog(cell, 240.0, [(268.1, 44.0), (224.0, 76.65)])
+    jog(cell, 242.0, [(265.3, 27.0), (226.0, 77.25)])
+
+    # output
+    via(cell, 255.0, 85.0, "m3", "m4")
+    hline(cell, "m4", 255.0, 258.0, 85.0)
+
+    # supplies on Metal5, joined to every strap
+    vline(cell, "m5", 206.0, -5.0, 186.0, 2.0)
+    vline(cell, "m5", 209.0, -5.0, 186.0, 2.0)
+    hline(cell, "m4", 99.0, 103.0, -4.0, 2.0)
+    hline(cell, "m4", 99.0, 103.0, 139.0, 2.0)
+    for low, high in ((-4.0, 139.0), (2.0, 64.0), (70.0, 106.0), (111.0, 185.0)):
+        hline(cell, "m4", 203.0, 211.0, low, 2.0) if low == -4.0 else hline(cell, "m4", 208.0, 211.0, low, 2.0)
+        hline(cell, "m4", 203.0, 207.0, high, 2.0) if high == 139.0 else hline(cell, "m4", 205.0, 211.0, high, 2.0)
+        via_array(cell, 209.0, low)
+        via_array(cell, 206.0, high)
+
+    label(cell, "m5", "vdd", 206.0, 180.0)
+    label(cell, "m5", "vss", 209.0, 180.0)
+    label(cell, "m4", "inp", -1.5, 40.0)
+    label(cell, "m4", "inn", -1.5, 42.0)
+    label(cell, "m4", "nbias", -1.5, 26.0)
+    label(cell, "m4", "pbias", -1.5, 120.0)
+    label(cell, "m4", "out", 257.5, 85.0)
+    return cell
+
+
+def via_array(cell, x, y):
+    """four Via4 cuts joining a 2 um Metal4 strap to a 2 um Metal5 line"""
+    for dx in (-0.4, 0.4):
+        for dy in (-0.4, 0.4):
+            box(cell, "via4", x + dx - 0.095, y + dy - 0.095, x + dx + 0.095, y + dy + 0.095)
+
+
+BLOCKS = {"igf_output": output_stage, "igf_summing": summing_stage, "igf_input": input_stage,
+          "igf_return": lambda labelled: return_stage(labelled)[0], "igf_opamp": lambda labelled: opamp()}
 
 
 def main():

@@ -56,7 +56,7 @@ def main():
         print("\n".join(text.splitlines()[-15:]))
         return 2
     print(found[-1].strip())
-    if re.search(r"\bmismatch|\bfail|\bnot match", found[-1], re.I) or not re.search(r"\bmatch|\bpass", found[-1], re.I):
+    if not re.search(r"Comparison mode: PASS \(netlists match\)", found[-1]):
         print(f"klayout-lvs: {cell} does not match its schematic; see {log}")
         return 1
     return 0
