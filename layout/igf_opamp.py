@@ -11,7 +11,7 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
-    "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
+    "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "tm1": (126, 0),
 }
 METALS = ["m1", "m2", "m3", "m4", "m5"]
 LABEL = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25)}
@@ -123,7 +123,7 @@ def tap(cell, kind, x, y, height, net_y):
     return x + 1.0
 
 
-def row(cell, kind, x, y, units, tracks, gate_tracks, bulk, reach=None, gap=0.8, well=True):
+def row(cell, kind, x, y, units, tracks, gate_tracks, bulk, reach=None, gap=0.8):
     """units left to right; a unit is (w, l, ng, d, g, s) or "tap"; tracks and gate_tracks give
     each net a height over y, and the Metal2 tracks run on to reach. Returns the right end of the
     devices and the absolute heights of the tracks and of the gate tracks."""
@@ -146,8 +146,7 @@ def row(cell, kind, x, y, units, tracks, gate_tracks, bulk, reach=None, gap=0.8,
         hline(cell, "m2", x, reach or right, net_y)
     box(cell, "tgo", x - 0.7, y - 0.8, right + 0.7, y + high + 0.9)
     if kind == "p":
-        if well:
-            box(cell, "nwell", x - 0.7, y - 0.8, right + 0.7, y + high + 0.9)
+        box(cell, "nwell", x - 0.7, y - 0.8, right + 0.7, y + high + 0.9)
         for span in spans:
             if span:
                 box(cell, "psd", min(span) - 0.18, y - 0.4, max(span) + 0.18, y + high + 0.4)
@@ -573,11 +572,12 @@ def opamp():
     vline(cell, "m5", 209.0, -5.0, 186.0, 2.0)
     hline(cell, "m4", 99.0, 103.0, -4.0, 2.0)
     hline(cell, "m4", 99.0, 103.0, 139.0, 2.0)
-    for low, high in ((-4.0, 139.0), (2.0, 64.0), (70.0, 106.0), (111.0, 185.0)):
-        hline(cell, "m4", 203.0, 211.0, low, 2.0) if low == -4.0 else hline(cell, "m4", 208.0, 211.0, low, 2.0)
-        hline(cell, "m4", 203.0, 207.0, high, 2.0) if high == 139.0 else hline(cell, "m4", 205.0, 211.0, high, 2.0)
-        via_array(cell, 209.0, low)
-        via_array(cell, 206.0, high)
+    for x1, y in ((203.0, -4.0), (208.0, 2.0), (208.0, 70.0), (208.0, 111.0)):
+        hline(cell, "m4", x1, 211.0, y, 2.0)
+        via_array(cell, 209.0, y)
+    for x1, x2, y in ((203.0, 207.0, 139.0), (205.0, 211.0, 64.0), (205.0, 211.0, 106.0), (205.0, 211.0, 185.0)):
+        hline(cell, "m4", x1, x2, y, 2.0)
+        via_array(cell, 206.0, y)
 
     label(cell, "m5", "vdd", 206.0, 180.0)
     label(cell, "m5", "vss", 209.0, 180.0)
