@@ -80,7 +80,7 @@ def vline(cell, metal, x, y1, y2, width=0.3):
 
 # devices
 
-def mos(cell, kind, x, y, w, l, ng, d, g, s, tracks, gate_y):
+def mos(cell, kind, x, y, w, l, ng, d, g, s, tracks, gate_y, used):
     """one device with Activ's lower left corner at (x, y), drains and sources dropped on the
     row's Metal2 tracks, gate fingers joined by a poly bar above the Activ"""
     child = pcell("nmosHV" if kind == "n" else "pmosHV", w=f"{w}u", l=f"{l}u", ng=ng)
@@ -89,8 +89,10 @@ def mos(cell, kind, x, y, w, l, ng, d, g, s, tracks, gate_y):
     stripes = [b for b in shapes_of(child, "m1") if b[3] - b[1] > ws - 0.01]
     for index, stripe in enumerate(stripes):
         center = x + (stripe[0] + stripe[2]) / 2
-        net_y = tracks[s if index % 2 == 0 else d]
-        assert y + 0.2 < net_y < y + ws - 0.2, f"track of {s if index % 2 == 0 else d} misses the Activ"
+        net = s if index % 2 == 0 else d
+        net_y = tracks[net]
+        assert y + 0.2 < net_y < y + ws - 0.2, f"track of {net} misses the Activ"
+        used.setdefault(net_y, []).append(center)
         box(cell, "m1", center - 0.105, net_y - 0.145, center + 0.105, net_y + 0.145)
         box(cell, "via1", center - 0.095, net_y - 0.095, center + 0.095, net_y + 0.095)
 
@@ -105,13 +107,14 @@ def mos(cell, kind, x, y, w, l, ng, d, g, s, tracks, gate_y):
         box(cell, "cont", cx, top + 0.28, cx + 0.16, top + 0.44)
     box(cell, "m1", left, top + 0.24, right, top + 0.48)
     middle = (left + right) / 2
+    used.setdefault(gate_y, []).append(middle)
     vline(cell, "m1", middle, top + 0.24, gate_y + 0.145, 0.26)
     box(cell, "m1", middle - 0.13, gate_y - 0.145, middle + 0.13, gate_y + 0.145)
     box(cell, "via1", middle - 0.095, gate_y - 0.095, middle + 0.095, gate_y + 0.095)
     return x + max(b[2] for b in shapes_of(child, "activ"))
 
 
-def tap(cell, kind, x, y, height, net_y):
+def tap(cell, kind, x, y, height, net_y, used):
     """a 1 um wide well or substrate tie, joined to the Metal2 track at net_y"""
     child = pcell("ntap1" if kind == "p" else "ptap1", w="1u", l=f"{height}u")
     # the kit's deck takes a tie carrying its "well" or "sub!" text for a device, which no
@@ -120,30 +123,33 @@ def tap(cell, kind, x, y, height, net_y):
     child.shapes(layout.layer(63, 0)).clear()
     place(cell, child, x, y)
     box(cell, "via1", x + 0.405, net_y - 0.095, x + 0.595, net_y + 0.095)
+    used.setdefault(net_y, []).append(x + 0.5)
     return x + 1.0
 
 
-def row(cell, kind, x, y, units, tracks, gate_tracks, bulk, reach=None, gap=0.8):
+def row(cell, kind, x, y, units, tracks, gate_tracks, bulk, reach=None, gap=0.8, start=None):
     """units left to right; a unit is (w, l, ng, d, g, s) or "tap"; tracks and gate_tracks give
-    each net a height over y, and the Metal2 tracks run on to reach. Returns the right end of the
-    devices and the absolute heights of the tracks and of the gate tracks."""
+    each net a height over y, and each Metal2 track runs from start, or else from its first via,
+    on to reach. Returns the right end of the devices and the absolute heights of the tracks and
+    of the gate tracks."""
     high = max(unit[0] / unit[2] for unit in units if unit != "tap")
     low = min(unit[0] / unit[2] for unit in units if unit != "tap")
     absolute = {net: y + dy for net, dy in tracks.items()}
     gates = {net: y + high + dy for net, dy in gate_tracks.items()}
-    cursor, spans = x, [[]]
+    cursor, spans, used = x, [[]], {}
     for unit in units:
         if unit == "tap":
-            cursor = tap(cell, kind, cursor, y, low, absolute[bulk]) + gap
+            cursor = tap(cell, kind, cursor, y, low, absolute[bulk], used) + gap
             spans.append([])
         else:
             w, l, ng, d, g, s = unit
-            start = cursor
-            cursor = mos(cell, kind, cursor, y, w, l, ng, d, g, s, absolute, gates[g]) + gap
-            spans[-1] += [start, cursor - gap]
+            left = cursor
+            cursor = mos(cell, kind, cursor, y, w, l, ng, d, g, s, absolute, gates[g], used) + gap
+            spans[-1] += [left, cursor - gap]
     right = cursor - gap
     for net_y in list(absolute.values()) + list(gates.values()):
-        hline(cell, "m2", x, reach or right, net_y)
+        begin = min(used[net_y]) - 0.15 if start is None else start
+        hline(cell, "m2", begin, max(reach or right, max(used[net_y]) + 0.15), net_y)
     box(cell, "tgo", x - 0.7, y - 0.8, right + 0.7, y + high + 0.9)
     if kind == "p":
         box(cell, "nwell", x - 0.7, y - 0.8, right + 0.7, y + high + 0.9)
@@ -179,7 +185,7 @@ def output_stage(labelled):
         (8, 0.5, 2, "gp", "nab", "gn"),
         (10, 2, 2, "pab", "nbias", "vss"),
         (120, 0.45, 12, "out", "gn", "vss"),
-        "tap"], nrow, ngate, "vss")
+        "tap"], nrow, ngate, "vss", start=0)
 
     prow = {"vdd": 0.6, "out": 1.2, "gp": 1.8, "gn": 2.4, "pd1": 3.0, "pab": 3.6, "nab": 4.2}
     pgate = {"pbias": 0.9, "pd1": 1.5, "pab": 2.1, "gp": 2.7}
@@ -191,7 +197,7 @@ def output_stage(labelled):
         (36, 0.5, 4, "pab", "pab", "pd1"),
         (18, 0.5, 2, "gn", "pab", "gp"),
         (200, 0.4, 20, "out", "gp", "vdd"),
-        "tap"], prow, pgate, "vdd")
+        "tap"], prow, pgate, "vdd", start=0)
 
     # stage wiring
     connect(cell, 2.0, [n["nd1"], ng["nd1"]])
@@ -242,7 +248,8 @@ def output_stage(labelled):
         label(cell, "m2", "gn", 1.0, n["gn"])
         label(cell, "m2", "fp2", cap_x + 10.0, -2.0)
         label(cell, "m2", "out", 40.0, n["out"])
-    return cell
+    return cell, {"nbias": (12.0, [ng["nbias"]]), "pbias": (12.0, [pg["pbias"]]), "gp": (12.0, [n["gp"]]),
+                  "gn": (14.0, [n["gn"]]), "out": (43.0, [n["out"], p["out"]]), "fp2": (cap_x + 3.0, [-2.0])}
 
 
 # summing stage
@@ -259,23 +266,23 @@ def summing_stage(labelled):
 
     # sinks, common centroid over two rows
     a, b = (11.5, 2.8, 2, "fp1", "tb", "vss"), (11.5, 2.8, 2, "fp2", "tb", "vss")
-    sink_tracks, sink_gates = {"vss": 0.6, "fp1": 1.4, "fp2": 2.2}, {"tb": 0.9}
+    sink_tracks, sink_gates = {"fp1": 0.6, "vss": 1.4, "fp2": 2.2}, {"tb": 0.9}
     _, n1, g1 = row(cell, "n", 0, 0, ["tap", a, b, b, a, "tap"], sink_tracks, sink_gates, "vss", reach)
     _, n2, g2 = row(cell, "n", 0, 9, ["tap", b, a, a, b, "tap"], sink_tracks, sink_gates, "vss", reach)
 
     # nmos cascodes
     a, b = (20, 0.5, 5, "tb", "midn", "fp1"), (20, 0.5, 5, "gn", "midn", "fp2")
     _, n3, g3 = row(cell, "n", 0, 18, ["tap", a, b, a, b, "tap", b, a, b, a, "tap"],
-                    {"vss": 3.0, "fp1": 0.6, "fp2": 1.2, "tb": 1.8, "gn": 2.4}, {"midn": 0.9}, "vss", reach)
+                    {"fp1": 0.6, "vss": 1.2, "fp2": 1.8, "tb": 2.4, "gn": 3.0}, {"midn": 0.9}, "vss", reach)
 
     # pmos cascodes over two rows, then the sources, all in one well
     a, b = (30, 0.5, 6, "ta", "midp", "fn1"), (30, 0.5, 6, "gp", "midp", "fn2")
-    cascode_tracks = {"fn1": 0.6, "fn2": 1.2, "ta": 1.8, "gp": 2.4, "vdd": 3.0}
+    cascode_tracks = {"fn1": 0.6, "vdd": 1.2, "fn2": 1.8, "ta": 2.4, "gp": 3.0}
     right, p1, h1 = row(cell, "p", 0, 28, ["tap", a, b, a, "tap", b, a, b, "tap"], cascode_tracks, {"midp": 0.9}, "vdd", reach)
     _, p2, h2 = row(cell, "p", 0, 37, ["tap", b, a, b, "tap", a, b, a, "tap"], cascode_tracks, {"midp": 0.9}, "vdd", reach)
     a, b = (15.5, 1.2, 2, "fn1", "ta", "vdd"), (15.5, 1.2, 2, "fn2", "ta", "vdd")
     right_p3, p3, h3 = row(cell, "p", 0, 46, ["tap", a, b, a, b, "tap", b, a, b, a, "tap"],
-                           {"vdd": 0.6, "fn1": 1.4, "fn2": 2.2}, {"ta": 0.9}, "vdd", reach)
+                           {"fn1": 0.6, "vdd": 1.4, "fn2": 2.2}, {"ta": 0.9}, "vdd", reach)
     box(cell, "nwell", -0.7, 27.2, max(right, right_p3) + 0.7, 46 + 7.75 + 0.9)
 
     # bias chain: xr3 is drawn as three equal segments in series
@@ -288,31 +295,30 @@ def summing_stage(labelled):
     hline(cell, "m1", 66.0, 71.0, top_a)
 
     # channel, crossed by every track; the heads sit between the tracks
-    x = [50.5 + 0.7 * k for k in range(12)]
-    vss, fp1, fp2, tb, gn, midn, midp, ta, gp, fn1, fn2, vdd = x
-    connect(cell, fp1, [n1["fp1"], n2["fp1"], n3["fp1"]])
-    connect(cell, fp2, [n1["fp2"], n2["fp2"], n3["fp2"]])
-    connect(cell, tb, [g1["tb"], g2["tb"], n3["tb"], top_2])
-    connect(cell, gn, [n3["gn"], n3["gn"]])
-    vline(cell, "m3", gn, n3["gn"], n3["gn"] + 1.2)
-    connect(cell, midn, [g3["midn"], bottom_c, bottom_2])
-    connect(cell, midp, [h1["midp"], h2["midp"], top_1, top_a])
-    connect(cell, ta, [p1["ta"], p2["ta"], h3["ta"], bottom_1])
-    connect(cell, gp, [p1["gp"], p2["gp"]])
-    connect(cell, fn1, [p1["fn1"], p2["fn1"], p3["fn1"]])
-    connect(cell, fn2, [p1["fn2"], p2["fn2"], p3["fn2"]])
-    for net_x, head, end in ((tb, top_2, 73.0), (midn, bottom_c, 70.0), (midn, bottom_2, 73.0),
-                             (midp, top_1, 61.0), (midp, top_a, 64.0), (ta, bottom_1, 61.0)):
-        hline(cell, "m2", net_x, end, head)
+    names = ["vss", "fp1", "tb", "fp2", "gn", "midn", "midp", "ta", "gp", "fn1", "vdd", "fn2"]
+    x = {net: 50.5 + 0.7 * k for k, net in enumerate(names)}
+    joins = {net: [] for net in names}
+    for tracks in (n1, g1, n2, g2, n3, g3, p1, h1, p2, h2, p3, h3):
+        for net, net_y in tracks.items():
+            joins[net].append(net_y)
+    for net, head, end in (("tb", top_2, 73.0), ("midn", bottom_c, 70.0), ("midn", bottom_2, 73.0),
+                           ("midp", top_1, 61.0), ("midp", top_a, 64.0), ("ta", bottom_1, 61.0)):
+        joins[net].append(head)
+        hline(cell, "m2", x[net], end, head)
         via(cell, end, head, "m1", "m2")
+    for net in names:
+        connect(cell, x[net], joins[net])
+    # gn has one track here, so its pin is a short stub above it
+    via(cell, x["gn"], n3["gn"], "m2", "m3")
+    vline(cell, "m3", x["gn"], n3["gn"] - 0.15, n3["gn"] + 1.2)
+    joins["gn"].append(n3["gn"] + 1.05)
+    vss, vdd = x["vss"], x["vdd"]
 
     # supplies
     supply(cell, "m4", -1.0, 76.0, -4.0)
     supply(cell, "m4", -1.0, 76.0, 58.0)
-    connect(cell, vss, [n1["vss"], n2["vss"], n3["vss"]])
     vline(cell, "m3", vss, -4.0, n1["vss"])
     via(cell, vss, -4.0, "m3", "m4")
-    connect(cell, vdd, [p1["vdd"], p2["vdd"], p3["vdd"]])
     for net_x in (vdd, 12.0, 30.0):
         vline(cell, "m3", net_x, p3["vdd"], 58.0)
         via(cell, net_x, 58.0, "m3", "m4")
@@ -326,10 +332,9 @@ def summing_stage(labelled):
     if labelled:
         label(cell, "m4", "vdd", 0, 58.0)
         label(cell, "m4", "vss", 0, -4.0)
-        for name, net_x, net_y in (("fn1", fn1, p3["fn1"]), ("fn2", fn2, p3["fn2"]), ("fp1", fp1, n1["fp1"]),
-                                   ("fp2", fp2, n1["fp2"]), ("gp", gp, p1["gp"]), ("gn", gn, n3["gn"])):
-            label(cell, "m3", name, net_x, net_y)
-    return cell
+        for net in ("fn1", "fn2", "fp1", "fp2", "gp", "gn"):
+            label(cell, "m3", net, x[net], joins[net][0])
+    return cell, {net: (x[net], joins[net]) for net in names}
 
 
 # input stage
@@ -341,7 +346,7 @@ def input_stage(labelled, name="igf_input"):
     # nmos pair, common centroid over two rows with dummies at both ends
     dummy = (6.75, 1.5, 2, "vss", "vss", "vss")
     a, b = (6.75, 1.5, 2, "fn1", "inn", "csn"), (6.75, 1.5, 2, "fn2", "inp", "csn")
-    pair_tracks, pair_gates = {"vss": 0.6, "csn": 1.2, "fn1": 1.8, "fn2": 2.4}, {"vss": 0.9, "inn": 1.5, "inp": 2.1}
+    pair_tracks, pair_gates = {"fn1": 0.6, "vss": 1.2, "fn2": 1.8, "csn": 2.4}, {"inp": 0.9, "vss": 1.5, "inn": 2.1}
     _, r1, g1 = row(cell, "n", 0, 0, ["tap", dummy, a, b, b, a, dummy, "tap"], pair_tracks, pair_gates, "vss", reach)
     _, r2, g2 = row(cell, "n", 0, 7, ["tap", dummy, b, a, a, b, dummy, "tap"], pair_tracks, pair_gates, "vss", reach)
 
@@ -368,7 +373,7 @@ def input_stage(labelled, name="igf_input"):
     dummy = (6.5, 0.5, 1, "csp", "csp", "csp")
     a, b = (6.5, 0.5, 1, "fp1", "inn", "csp"), (6.5, 0.5, 1, "fp2", "inp", "csp")
     switch = (13, 0.5, 1, "dsp", "vrp", "csp")
-    pair_tracks, pair_gates = {"csp": 0.6, "fp1": 1.2, "fp2": 1.8, "dsp": 2.4}, {"csp": 0.9, "inn": 1.5, "inp": 2.1, "vrp": 2.7}
+    pair_tracks, pair_gates = {"fp1": 0.6, "csp": 1.2, "fp2": 1.8, "dsp": 2.4}, {"inp": 0.9, "vrp": 1.5, "inn": 2.1, "csp": 2.7}
     right, r6, g6 = row(cell, "p", 0, 45, ["tap", switch, dummy, a, b, b, a, dummy, switch, "tap"], pair_tracks, pair_gates, "csp", reach)
     _, r7, g7 = row(cell, "p", 0, 62, ["tap", switch, dummy, b, a, a, b, dummy, switch, "tap"], pair_tracks, pair_gates, "csp", reach)
     box(cell, "nwell", -0.7, 45 + 13 + 0.9, right + 0.7, 62 - 0.8)
@@ -403,8 +408,8 @@ def input_stage(labelled, name="igf_input"):
     low_n, high_n = resistor(cell, 94, 96, 37, 4)
 
     # channel
-    names = ["vss", "csn", "fn1", "fn2", "inn", "inp", "xrn", "vrn", "vrp", "nbias", "dsp", "dsn",
-             "gk", "csp", "fp1", "fp2", "xrp", "gc", "vdd", "pbias", "sdp", "sdn"]
+    names = ["vss", "fn1", "csn", "fn2", "inn", "vrn", "inp", "xrn", "vrp", "nbias", "dsp", "dsn",
+             "gk", "fp1", "csp", "fp2", "xrp", "gc", "vdd", "pbias", "sdp", "sdn"]
     x = {net: 71.0 + 0.7 * k for k, net in enumerate(names)}
     joins = {net: [] for net in names}
     for tracks in (r1, g1, r2, g2, r3, g3, r4, g4, r5, g5, r6, g6, r7, g7, r9, g9, r13, g13, r10, g10, r11, g11, r12, g12):
@@ -445,7 +450,7 @@ def input_stage(labelled, name="igf_input"):
         label(cell, "m4", "vss", 0, -4.0)
         for net in ("nbias", "pbias", "inp", "inn", "fn1", "fn2", "fp1", "fp2"):
             label(cell, "m3", net, x[net], joins[net][0])
-    return cell
+    return cell, {net: (x[net], joins[net]) for net in names}
 
 
 # common-mode return
@@ -456,13 +461,13 @@ def return_stage(labelled):
 
     # nmos mirrors, diode halves in the middle of each row
     one, two, diode = (24, 3, 3, "fp1", "fpg", "vss"), (24, 3, 3, "fp2", "fpg", "vss"), (24, 3, 3, "fpr", "fpr", "vss")
-    tracks, gates = {"vss": 0.6, "fp1": 1.2, "fp2": 1.8, "fpr": 2.4}, {"fpr": 0.9, "fpg": 1.5}
+    tracks, gates = {"fp1": 0.6, "vss": 1.2, "fp2": 1.8, "fpr": 2.4}, {"fpr": 0.9, "fpg": 1.5}
     _, n1, g1 = row(cell, "n", 0, 0, ["tap", one, two, diode, diode, "tap", diode, diode, two, one, "tap"], tracks, gates, "vss", reach)
     _, n2, g2 = row(cell, "n", 0, 11, ["tap", two, one, diode, diode, "tap", diode, diode, one, two, "tap"], tracks, gates, "vss", reach)
 
     # pmos mirrors in one well
     one, two, diode = (36, 1.8, 4, "fn1", "fng", "vdd"), (36, 1.8, 4, "fn2", "fng", "vdd"), (36, 1.8, 4, "fnr", "fnr", "vdd")
-    tracks, gates = {"vdd": 0.6, "fn1": 1.2, "fn2": 1.8, "fnr": 2.4}, {"fnr": 0.9, "fng": 1.5}
+    tracks, gates = {"fn1": 0.6, "vdd": 1.2, "fn2": 1.8, "fnr": 2.4}, {"fnr": 0.9, "fng": 1.5}
     right, p1, h1 = row(cell, "p", 0, 24, ["tap", one, two, diode, diode, "tap", diode, diode, two, one, "tap"], tracks, gates, "vdd", reach)
     _, p2, h2 = row(cell, "p", 0, 36.5, ["tap", two, one, diode, diode, "tap", diode, diode, one, two, "tap"], tracks, gates, "vdd", reach)
     box(cell, "nwell", -0.7, 24 + 9 + 0.9, right + 0.7, 36.5 - 0.8)
@@ -472,7 +477,7 @@ def return_stage(labelled):
     low_n, high_n = resistor(cell, 108, 5.5, 60)
 
     # channel
-    names = ["vss", "fp1", "fp2", "vdd", "fn1", "fn2", "fpr", "fpg", "fnr", "fng"]
+    names = ["fp1", "vss", "fp2", "fn1", "vdd", "fn2", "fpr", "fpg", "fnr", "fng"]
     x = {net: 96.5 + 0.7 * k for k, net in enumerate(names)}
     joins = {net: [] for net in names}
     for tracks in (n1, g1, n2, g2, p1, h1, p2, h2):
@@ -518,54 +523,55 @@ def jog(cell, net_x, points):
 
 def opamp():
     cell = layout.create_cell("igf_opamp")
-    stage = input_stage(False)
-    summing, output = summing_stage(False), output_stage(False)
-    cmr, pins = return_stage(False)
-    place(cell, stage, 0, 0)
-    place(cell, stage, 104, 0)
-    place(cell, summing, 212, 6)
-    place(cell, output, 212, 75)
-    place(cell, cmr, 212, 115)
+    stage, entry = input_stage(False)
+    summing, folds = summing_stage(False)
+    output, drive = output_stage(False)
+    mirror, back = return_stage(False)
+    blocks = {"xin": (0, 0, entry), "xrep": (104, 0, entry), "xsum": (212, 6, folds), "xout": (212, 75, drive),
+              "xret": (212, 115, back)}
+    for child, name in ((stage, "xin"), (stage, "xrep"), (summing, "xsum"), (output, "xout"), (mirror, "xret")):
+        place(cell, child, *blocks[name][:2])
 
-    def ret(net, y):
-        return (212 + pins[net][0], y)
+    def pin(block, net, y):
+        x0, y0, pins = blocks[block]
+        x, ys = pins[net]
+        assert min(ys) - 1e-6 <= y - y0 <= max(ys) + 1e-6, f"{block} has no {net} at {y}"
+        return x0 + x, y
 
-    # inputs and bias
-    hline(cell, "m4", -2.0, 74.5, 40.0)
-    via(cell, 74.5, 40.0, "m3", "m4")
-    hline(cell, "m4", -2.0, 178.5, 42.0)
-    for x in (73.8, 177.8, 178.5):
-        via(cell, x, 42.0, "m3", "m4")
-    hline(cell, "m4", -2.0, 77.3, 26.0)
-    hline(cell, "m4", -2.0, 84.3, 120.0)
-    for x in (224.0,):
-        via(cell, x, 87.1, "m2", "m4")
-        via(cell, x, 100.9, "m2", "m4")
-    jog(cell, 190.0, [(77.3, 26.0), (181.3, 26.0), (224.0, 87.1)])
-    jog(cell, 191.0, [(84.3, 120.0), (188.3, 120.0), (224.0, 100.9)])
+    # inputs and bias, from the left edge
+    for y, net, points in ((36.0, "inp", [pin("xin", "inp", 36.0)]),
+                           (42.0, "inn", [pin("xin", "inn", 42.0), pin("xrep", "inn", 42.0), pin("xrep", "inp", 42.0)]),
+                           (26.0, "nbias", [(190.0, 26.0)]), (120.0, "pbias", [(196.0, 120.0)])):
+        hline(cell, "m4", -2.0, max(x for x, _ in points), y)
+        label(cell, "m4", net, -1.5, y)
+    for x, y in (pin("xin", "inp", 36.0), pin("xin", "inn", 42.0), pin("xrep", "inn", 42.0), pin("xrep", "inp", 42.0)):
+        via(cell, x, y, "m3", "m4")
+    for net, y in (("nbias", 87.1), ("pbias", 100.9), ("gp", 76.65), ("gn", 77.25)):
+        via(cell, *pin("xout", net, y), "m2", "m4")
+    jog(cell, 190.0, [pin("xin", "nbias", 26.0), pin("xrep", "nbias", 26.0), pin("xout", "nbias", 87.1)])
+    jog(cell, 196.0, [pin("xin", "pbias", 120.0), pin("xrep", "pbias", 120.0), pin("xout", "pbias", 100.9)])
 
-    # folding nodes
-    jog(cell, 192.0, [(72.4, 3.0), (268.8, 36.0), ret("fn1", 144.0)])
-    jog(cell, 193.0, [(73.1, 5.0), (269.5, 38.0), ret("fn2", 146.0)])
-    jog(cell, 194.0, [(80.8, 50.0), (263.2, 12.0), ret("fp1", 118.0)])
-    jog(cell, 195.0, [(81.5, 52.0), (263.9, 14.0), ret("fp2", 120.0)])
-    hline(cell, "m4", 195.0, 262.0, 73.0)
-    via(cell, 195.0, 73.0, "m4", "m5")
-    vline(cell, "m5", 195.0, 52.0, 73.0)
+    # folding nodes, apart from their partners
+    jog(cell, 191.0, [pin("xin", "fn1", 3.0), pin("xsum", "fn1", 36.0), pin("xret", "fn1", 144.0)])
+    jog(cell, 194.0, [pin("xin", "fn2", 8.0), pin("xsum", "fn2", 38.0), pin("xret", "fn2", 146.0)])
+    jog(cell, 192.0, [pin("xin", "fp1", 47.0), pin("xsum", "fp1", 12.0), pin("xret", "fp1", 118.0)])
+    jog(cell, 195.0, [pin("xin", "fp2", 57.0), pin("xsum", "fp2", 14.0), pin("xret", "fp2", 122.0)])
+    fp2_x, fp2_y = pin("xout", "fp2", 73.0)
+    hline(cell, "m4", 195.0, fp2_x, fp2_y)
+    via(cell, 195.0, fp2_y, "m4", "m5")
+    vline(cell, "m5", 195.0, 57.0, fp2_y)
 
     # common-mode return
-    jog(cell, 196.0, [(176.4, 8.0), (177.1, 8.0), ret("fnr", 152.0)])
-    jog(cell, 197.0, [(184.8, 56.0), (185.5, 56.0), ret("fpr", 130.0)])
+    jog(cell, 193.0, [pin("xrep", "fn1", 5.0), pin("xrep", "fn2", 5.0), pin("xret", "fnr", 152.0)])
+    jog(cell, 197.0, [pin("xrep", "fp1", 52.0), pin("xrep", "fp2", 52.0), pin("xret", "fpr", 130.0)])
 
-    # output gates
-    via(cell, 224.0, 76.65, "m2", "m4")
-    via(cell, 226.0, 77.25, "m2", "m4")
-    jog(cell, 240.0, [(268.1, 44.0), (224.0, 76.65)])
-    jog(cell, 242.0, [(265.3, 27.0), (226.0, 77.25)])
-
-    # output
-    via(cell, 255.0, 85.0, "m3", "m4")
-    hline(cell, "m4", 255.0, 258.0, 85.0)
+    # output gates and output
+    jog(cell, 240.0, [pin("xsum", "gp", 44.0), pin("xout", "gp", 76.65)])
+    jog(cell, 242.0, [pin("xsum", "gn", 27.6), pin("xout", "gn", 77.25)])
+    out_x, out_y = pin("xout", "out", 85.0)
+    via(cell, out_x, out_y, "m3", "m4")
+    hline(cell, "m4", out_x, out_x + 3.0, out_y)
+    label(cell, "m4", "out", out_x + 2.5, out_y)
 
     # supplies on Metal5, joined to every strap
     vline(cell, "m5", 206.0, -5.0, 186.0, 2.0)
@@ -581,11 +587,6 @@ def opamp():
 
     label(cell, "m5", "vdd", 206.0, 180.0)
     label(cell, "m5", "vss", 209.0, 180.0)
-    label(cell, "m4", "inp", -1.5, 40.0)
-    label(cell, "m4", "inn", -1.5, 42.0)
-    label(cell, "m4", "nbias", -1.5, 26.0)
-    label(cell, "m4", "pbias", -1.5, 120.0)
-    label(cell, "m4", "out", 257.5, 85.0)
     return cell
 
 
@@ -597,12 +598,12 @@ def via_array(cell, x, y):
 
 
 BLOCKS = {"igf_output": output_stage, "igf_summing": summing_stage, "igf_input": input_stage,
-          "igf_return": lambda labelled: return_stage(labelled)[0], "igf_opamp": lambda labelled: opamp()}
+          "igf_return": return_stage, "igf_opamp": lambda labelled: (opamp(), None)}
 
 
 def main():
     target, name = sys.argv[1], (sys.argv[2] if len(sys.argv) > 2 else "igf_opamp")
-    top = BLOCKS[name](labelled=True)
+    top = BLOCKS[name](labelled=True)[0]
     os.makedirs(os.path.dirname(os.path.abspath(target)), exist_ok=True)
     keep = {top.cell_index()} | set(top.called_cells())
     for index in [c.cell_index() for c in layout.each_cell()]:
