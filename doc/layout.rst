@@ -1,0 +1,182 @@
+Layout
+======
+
+The opamp is drawn by one script, layout/igf_opamp.py, which runs on
+KLayout's Python module ($PYTHON_EXE) with the PDK's PCells (library SG13_dev).
+``make build`` writes build/gds/igf_opamp.gds. Every device is one PCell
+instance placed at explicit coordinates, and every wire is an explicit box.
+The drawn netlist is that of cells/ without the estimated wire loads
+(cparasitic).
+
+.. image:: igf_opamp.png
+
+The picture is made by ``make layout-png``.
+
+Cells
+-----
+
+Each block is drawn into its own cell, and the top cell igf_opamp places them
+and wires between them. The cell is 325 by 191 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 62
+
+   * - Cell
+     - Instances in igf_opamp
+     - Contents
+   * - igf_input
+     - xin at (0, 0), xrep at (104, 0)
+     - both pairs, their tails, switches, mirrors, latch guard and level replicas
+   * - igf_summing
+     - xsum at (212, 6)
+     - sources, cascodes, sinks and the bias chain xr1, xr3, xr2
+   * - igf_output
+     - xout at (212, 75)
+     - output devices, class-AB control and the capacitors xccn and xccd
+   * - igf_return
+     - xret at (212, 115)
+     - mirrors xrnd, xrno, xrpd, xrpo and the gate resistors xrfn, xrfp of the
+       common-mode return, which the schematic holds in igf_opamp itself
+
+The replica stage xrep is the same cell as xin, so every change to the input
+stage reaches both.
+
+Construction
+------------
+
+Devices stand in rows with their fingers vertical. Each row carries its own
+Metal2 tracks, one for every source and drain net, run across the Activ, and
+each finger's contact strip drops a Via1 onto the track of its net. The
+fingers of a device are joined by a poly bar with contacts above the Activ,
+and a Metal1 riser takes the gate to a Metal2 gate track above the row. A
+Metal3 channel at the right of each block joins the tracks of one net across
+rows, and carries the block's pins. Between blocks, the top cell routes on
+Metal4 across and Metal5 up and down, with every Metal5 column at x = 190 to
+197 um carrying one net.
+
+Supplies run on 2 um Metal4 straps along the bottom (vss) and the top (vdd)
+of every block. Two 2 um Metal5 columns at x = 206 um (vdd) and 209 um (vss)
+join all straps. Metal3 drops join each row's supply track to its strap.
+
+A device that must be interleaved with others is drawn as several PCell
+instances in parallel, each with an equal share of the width and fingers. The
+KLayout deck and netgen both merge parallel devices, so these match the
+schematic's single device. Shorted dummies (gate, source, drain and bulk on
+one net) are dropped by both.
+
+Matching
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Group
+     - Arrangement
+   * - NMOS pair
+     - two rows of six 6.75/1.5 um instances, dummy A B B A dummy over dummy
+       B A A B dummy, so each device has four instances about one centroid
+   * - PMOS pair and xmps
+     - two rows, xmps dummy A B B A dummy xmps over xmps dummy B A A B dummy
+       xmps, in the pair's well with the well tied to csp
+   * - NMOS tail array
+     - xmnt, xmpo, xmpd and xmns in one row of two-finger units, mirror input
+       xmpd in the middle and dummies at both ends
+   * - PMOS tail array
+     - xmpt, xmno, xmgc and xmnd in two equal rows of two-finger units, mirror
+       input xmnd in the middle and dummies at both ends
+   * - latch guard
+     - xmgk1 to xmgk4 around the diode xmgd
+   * - summing sources and cascodes
+     - interdigitated A B A B B A B A, cascodes over two rows
+   * - summing sinks
+     - common centroid A B B A over B A A B
+   * - return mirrors
+     - two rows per type, O1 O2 D D D D O2 O1 over O2 O1 D D D D O1 O2, diode
+       halves in the middle
+   * - compensation
+     - xccn and xccd to the right of the output devices, with xccn's top plate
+       on out and its bottom plate on the folding node fp2, and xccd's bottom
+       plate on vdd
+
+Folding-node tracks of one side (fn1, fp1) never run beside those of the
+other side. A supply track lies between them in every row, and their Metal5
+columns are not neighbours. The inp gate tracks lie between the row and a
+bias or supply track, never beside inn or a common source.
+
+Wells and ties
+--------------
+
+Each PMOS group has one NWell with its own ntap1 ties: the pairs and xmps
+(csp), the PMOS level replica (xrp), the guard cascode xmgs (gc), and every
+PMOS device with its bulk on vdd. Wells of different nets are at least 1.8 um
+apart. Every row has ties at both ends, and the longer rows have one more in
+the middle, so every N+ Activ lies within 20 um of a ptap1 (LU.b).
+
+The ties are the kit's ntap1 and ptap1, 1 um wide for NBL.a. The script copies
+each tie into a static cell without its "well" or "sub!" text, because the
+KLayout deck turns a tie with that text into a device that no schematic here
+holds.
+
+Resistors
+---------
+
+Every rppd is straight (b = 0), as in the schematic. xr3 (108 um) is drawn as
+three 36 um segments in series, which both LVS flows merge into one resistor.
+The extracted netlist keeps the three segments, so it simulates the
+resistance of the two extra pairs of heads too.
+
+Checks
+------
+
+``make klayout-lvs`` runs the PDK's KLayout LVS deck on build/gds/igf_opamp.gds
+against a copy of the netlists that tools/klayout_lvs.py writes to
+build/klayout_lvs. The copy has no cparasitic lines and no comments, and
+names each device with its element letter (M, R, C), which the deck's reader
+needs. The target prints the deck's Outcome line and fails on a mismatch, a
+missing file, or a run that ends without an Outcome line.
+
+Each block was checked alone as it was drawn. The script draws one block with
+its own port labels as the top cell when the cell's name is given::
+
+    $PYTHON_EXE layout/igf_opamp.py BLOCK.gds igf_output
+    $PYTHON_EXE tools/klayout_lvs.py BLOCK.gds igf_output RUN_DIR
+    klayout -b -r $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc \
+        -rd input=BLOCK.gds -rd topcell=igf_output -rd report=RUN_DIR/main.lyrdb \
+        -rd threads=1 -rd run_mode=deep \
+        -rd drc_json=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json \
+        -rd drc_json_default=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
+
+The extra deck (rule_decks/sg13g2_maximal.drc, run with ``-rd threads=1
+-rd run_mode=flat``) holds the minimum-area and latch-up rules, which the
+main deck does not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 16 50
+
+   * - Cell
+     - main deck
+     - extra deck
+     - KLayout LVS
+   * - igf_output
+     - 0
+     - 0
+     - Comparison mode: PASS (netlists match)
+   * - igf_summing
+     - 0
+     - 0
+     - Comparison mode: PASS (netlists match)
+   * - igf_input
+     - 0
+     - 0
+     - Comparison mode: PASS (netlists match)
+   * - igf_return
+     - 0
+     - 0
+     - no subcircuit of its own, checked within igf_opamp
+   * - igf_opamp
+     - 0
+     - 0
+     - Comparison mode: PASS (netlists match)

@@ -130,7 +130,9 @@ Other targets:
 | `make nodesets` | rewrites benches/nodesets.inc, the operating-point fit that the offset, THD and bias-check decks start from; run it after every cell change |
 | `make crossings` | the shortest bench of each block at the crossings of the specification's ranges, through benches/study/crossings.toml, outside CI; the Crossings document records the figures |
 | `make psrr-opamp` | one opamp's input-referred supply rejection in position B, with the Cc split swept, at the three corners |
-| `make build` | the generated includes that the benches need (nodesets of the ugf bench, the gate-voltage probe) |
+| `make build` | the generated includes that the benches need (nodesets of the ugf bench, the gate-voltage probe), and the opamp's layout in build/gds/igf_opamp.gds |
+| `make klayout-lvs` | the PDK's KLayout LVS deck on the drawn opamp against its netlists without the wire loads; prints the deck's outcome and fails unless the netlists match |
+| `make layout-png` | redraws doc/igf_opamp.png from the layout; the Layout document describes the drawing and its checks |
 
 ## Planted faults
 
