@@ -68,7 +68,7 @@ test:
 signoff: build
 	signoff run signoff/igf.toml
 
-check: test signoff
+check: test klayout-lvs signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -49,17 +49,19 @@ def main():
                f"--topcell={cell}", f"--run_dir={run_dir}"]
     with log.open("w") as out:
         finished = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, cwd=run_dir)
-    text = log.read_text(errors="replace")
+    code, message = verdict(finished.returncode, log.read_text(errors="replace"), log)
+    print(message)
+    return code
+
+
+def verdict(status, text, log):
+    """(exit code, message) from the deck's exit status and log text: 0 only for a reported match"""
     found = re.findall(r"^.*\bOutcome\b.*$", text, re.M)
-    if finished.returncode != 0 or not found:
-        print(f"klayout-lvs: the deck did not finish (exit {finished.returncode}); see {log}")
-        print("\n".join(text.splitlines()[-15:]))
-        return 2
-    print(found[-1].strip())
+    if status != 0 or not found:
+        return 2, "\n".join([f"klayout-lvs: the deck did not finish (exit {status}); see {log}"] + text.splitlines()[-15:])
     if not re.search(r"Comparison mode: PASS \(netlists match\)", found[-1]):
-        print(f"klayout-lvs: {cell} does not match its schematic; see {log}")
-        return 1
-    return 0
+        return 1, f"{found[-1].strip()}\nklayout-lvs: the layout does not match its schematic; see {log}"
+    return 0, found[-1].strip()
 
 
 if __name__ == "__main__":
