@@ -114,8 +114,9 @@ The open budgets stand in `signoff/pending` under `ft-budget` and
 `make sim` runs the whole filter at typical (the ac and job benches) and plots
 its response and its two-tone transient to `build/sim/response.png`.
 
-`make check` runs the tests (pytest), then `signoff run signoff/igf.toml`, and
-prints `signoff/pending`. This is what CI runs, through `.ci/run`. The ugf
+`make check` runs the tests (pytest), the KLayout LVS of the drawn opamp
+(`make klayout-lvs`), then `signoff run signoff/igf.toml`, and prints
+`signoff/pending`. This is what CI runs, through `.ci/run`. The ugf
 bench takes most of it: a DC sweep gives each common-mode point its nodesets,
 and the points then run in parallel (`IGF_JOBS` caps them).
 
