@@ -339,8 +339,8 @@ def summing_stage(labelled):
 
 # input stage
 
-def input_stage(labelled, name="igf_input"):
-    cell = layout.create_cell(name)
+def input_stage(labelled):
+    cell = layout.create_cell("igf_input")
     reach = 86.0
 
     # nmos pair, common centroid over two rows with dummies at both ends
@@ -521,6 +521,13 @@ def jog(cell, net_x, points):
         via(cell, x, y, "m3", "m4")
 
 
+def via_array(cell, x, y):
+    """four Via4 cuts joining a 2 um Metal4 strap to a 2 um Metal5 line"""
+    for dx in (-0.4, 0.4):
+        for dy in (-0.4, 0.4):
+            box(cell, "via4", x + dx - 0.095, y + dy - 0.095, x + dx + 0.095, y + dy + 0.095)
+
+
 def opamp():
     cell = layout.create_cell("igf_opamp")
     stage, entry = input_stage(False)
@@ -588,13 +595,6 @@ def opamp():
     label(cell, "m5", "vdd", 206.0, 180.0)
     label(cell, "m5", "vss", 209.0, 180.0)
     return cell
-
-
-def via_array(cell, x, y):
-    """four Via4 cuts joining a 2 um Metal4 strap to a 2 um Metal5 line"""
-    for dx in (-0.4, 0.4):
-        for dy in (-0.4, 0.4):
-            box(cell, "via4", x + dx - 0.095, y + dy - 0.095, x + dx + 0.095, y + dy + 0.095)
 
 
 BLOCKS = {"igf_output": output_stage, "igf_summing": summing_stage, "igf_input": input_stage,
