@@ -114,8 +114,9 @@ The open budgets stand in `signoff/pending` under `ft-budget` and
 `make sim` runs the whole filter at typical (the ac and job benches) and plots
 its response and its two-tone transient to `build/sim/response.png`.
 
-`make check` runs the tests (pytest), then `signoff run signoff/igf.toml`, and
-prints `signoff/pending`. This is what CI runs, through `.ci/run`. The ugf
+`make check` runs the tests (pytest), the KLayout LVS of the drawn opamp
+(`make klayout-lvs`), then `signoff run signoff/igf.toml`, and prints
+`signoff/pending`. This is what CI runs, through `.ci/run`. The ugf
 bench takes most of it: a DC sweep gives each common-mode point its nodesets,
 and the points then run in parallel (`IGF_JOBS` caps them).
 
@@ -130,7 +131,9 @@ Other targets:
 | `make nodesets` | rewrites benches/nodesets.inc, the operating-point fit that the offset, THD and bias-check decks start from; run it after every cell change |
 | `make crossings` | the shortest bench of each block at the crossings of the specification's ranges, through benches/study/crossings.toml, outside CI; the Crossings document records the figures |
 | `make psrr-opamp` | one opamp's input-referred supply rejection in position B, with the Cc split swept, at the three corners |
-| `make build` | the generated includes that the benches need (nodesets of the ugf bench, the gate-voltage probe) |
+| `make build` | the generated includes that the benches need (nodesets of the ugf bench, the gate-voltage probe), and the opamp's layout in build/gds/igf_opamp.gds |
+| `make klayout-lvs` | the PDK's KLayout LVS deck on the drawn opamp against its netlists without the wire loads; prints the deck's outcome and fails unless the netlists match |
+| `make layout-png` | redraws doc/igf_opamp.png from the layout; the Layout document describes the drawing and its checks |
 
 ## Planted faults
 
