@@ -10,7 +10,13 @@ CORNER ?= tt_3v3_27c
 
 all: build
 
-build: build/ugf/nodeset.inc build/vgs/probe.inc build/gds/igf_opamp.gds
+build: build/ugf/nodeset.inc build/vgs/probe.inc build/nodesets.inc build/gds/igf_opamp.gds
+
+# the benches name inner nets as the netlist that signoff simulates does, extracted where a cell is drawn
+DRAWN := signoff/igf.toml tools/kit.py
+
+build/nodesets.inc: benches/nodesets.inc tools/drawn_names.py $(DRAWN)
+	$(PYTHON) tools/drawn_names.py $< $@
 
 build/gds/igf_opamp.gds: layout/igf_opamp.py
 	$(LAYOUT_PYTHON) layout/igf_opamp.py $@
@@ -22,10 +28,10 @@ klayout-lvs: build/gds/igf_opamp.gds
 layout-png: build/gds/igf_opamp.gds
 	$(LAYOUT_PYTHON) tools/layout_png.py $< igf_opamp doc/igf_opamp.png 900
 
-build/ugf/nodeset.inc: benches/ugf.sp tools/nodeset.py $(CELLS)
+build/ugf/nodeset.inc: benches/ugf.sp tools/nodeset.py $(CELLS) $(DRAWN)
 	$(PYTHON) tools/nodeset.py benches/ugf.sp $@
 
-build/vgs/probe.inc: tools/vgs_probe.py measure/devices.py $(CELLS)
+build/vgs/probe.inc: tools/vgs_probe.py measure/devices.py $(CELLS) $(DRAWN)
 	$(PYTHON) tools/vgs_probe.py $@
 
 build/vgs/probe_save.inc: build/vgs/probe.inc

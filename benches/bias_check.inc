@@ -2,7 +2,7 @@
 * runs its analysis: a dead reference or a follower off its input voids the run
 * every node of the filter starts near its operating point at the corner, which Newton
 * needs in some mismatch samples at ss_3v0_m40c
-.include $ROOT/benches/nodesets.inc
+.include $ROOT/build/nodesets.inc
 .option itl1=1000 itl2=500
 
 .control

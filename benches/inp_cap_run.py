@@ -8,7 +8,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import ugf_run  # noqa: E402
-from kit import prepare  # noqa: E402
+from kit import drawn_cells, drawn_text, prepare  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "inp_cap.sp")
 MARGIN = 0.2
@@ -26,7 +26,7 @@ def main():
     vdd = float(ugf_run.required("SIGNOFF_VDD"))
     environment = prepare(folder)
     with open(DECK) as handle:
-        circuit, control = ugf_run.split_deck(handle.read())
+        circuit, control = ugf_run.split_deck(drawn_text(handle.read(), drawn_cells()))
     prologue = [f".include {header}", f".include {netlist}"] + circuit
 
     # every point starts from the sweep's solution, since an operating point from

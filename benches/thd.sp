@@ -10,7 +10,7 @@ rload out mid 10k
 cload out 0 5p
 * every node of the filter starts near its operating point at the corner, which Newton
 * needs in some mismatch samples at ss_3v0_m40c
-.include $ROOT/benches/nodesets.inc
+.include $ROOT/build/nodesets.inc
 
 .option method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7 itl1=1000 itl2=500
 .control

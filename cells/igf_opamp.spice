@@ -20,7 +20,7 @@ xrnd1 fnr fnr vdd vdd sg13_hv_pmos w=144u l=1.8u ng=16 ; diode half, as xrno1
 xrnd2 fnr fnr vdd vdd sg13_hv_pmos w=144u l=1.8u ng=16 ; diode half, as xrno1
 xrno1 fn1 fng vdd vdd sg13_hv_pmos w=144u l=1.8u ng=16 ; 1:1 to one diode half, W*L 259 um2, W/L 80 for headroom at 4*I0
 xrno2 fn2 fng vdd vdd sg13_hv_pmos w=144u l=1.8u ng=16 ; 1:1 to one diode half, into fn2
-xrkn fnr nbias vss vss sg13_hv_nmos w=0.5u l=2u ng=1 ; keeper, I0/20, holds fnr under vdd while the replica's nmos pair is off
+xrkn fnr nbias vss vss sg13_hv_nmos w=1.5u l=6u ng=1 ; keeper, I0/20, holds fnr under vdd while the replica's nmos pair is off
 xrkp fpr pbias vdd vdd sg13_hv_pmos w=1.5u l=2u ng=1 ; keeper, as xrkn
 xrpd1 fpr fpr vss vss sg13_hv_nmos w=96u l=3u ng=12 ; diode half, as xrpo1
 xrpd2 fpr fpr vss vss sg13_hv_nmos w=96u l=3u ng=12 ; diode half, as xrpo1

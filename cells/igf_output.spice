@@ -26,9 +26,4 @@ xccn out fp2 cap_cmim w=27.5u l=27.5u ; whole cc on the vss side, 1.14 pF
 * injects the opposite current from vdd.
 xccd fp2 vdd cap_cmim w=12.7u l=12.7u ; 0.25 pF, cancels the ripple current of xccn
 
-xcw1 gp vss cparasitic c=20f
-xcw2 gn vss cparasitic c=20f
-xcw3 out vss cparasitic c=30f
-xcw4 pab vss cparasitic c=5f
-xcw5 nab vss cparasitic c=5f
 .ends

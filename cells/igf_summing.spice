@@ -20,12 +20,4 @@ xmn4 gn midn fp2 vss sg13_hv_nmos w=80u l=0.5u ng=20 ; cascode, matched to xmn3
 xmn1 fp1 tb vss vss sg13_hv_nmos w=46u l=2.8u ng=8 ; sink, W*L 129 um2 at about 0.35 V overdrive
 xmn2 fp2 tb vss vss sg13_hv_nmos w=46u l=2.8u ng=8 ; sink, matched to xmn1
 
-xcw1 fn1 vss cparasitic c=20f
-xcw2 fn2 vss cparasitic c=20f
-xcw3 fp1 vss cparasitic c=20f
-xcw4 fp2 vss cparasitic c=20f
-xcw5 ta vss cparasitic c=10f
-xcw6 tb vss cparasitic c=10f
-xcw7 midp vss cparasitic c=10f
-xcw8 midn vss cparasitic c=10f
 .ends

@@ -472,6 +472,16 @@ def return_stage(labelled):
     _, p2, h2 = row(cell, "p", 0, 36.5, ["tap", two, one, diode, diode, "tap", diode, diode, one, two, "tap"], tracks, gates, "vdd", reach)
     box(cell, "nwell", -0.7, 24 + 9 + 0.9, right + 0.7, 36.5 - 0.8)
 
+    # keepers, with their bias tracks brought out to the left edge
+    _, kp, kh = row(cell, "p", 0, 51, ["tap", (1.5, 2, 1, "fpr", "pbias", "vdd"), "tap"],
+                    {"vdd": 0.45, "fpr": 1.05}, {"pbias": 0.9}, "vdd", reach, start=-1.0)
+    _, kn, kg = row(cell, "n", 0, 58, ["tap", (1.5, 6, 1, "fnr", "nbias", "vss"), "tap"],
+                    {"vss": 0.45, "fnr": 1.05}, {"nbias": 0.9}, "vss", reach, start=-1.0)
+    bias = {"pbias": kh["pbias"], "nbias": kg["nbias"]}
+    for net_y in bias.values():
+        via(cell, -0.7, net_y, "m2", "m3")
+        vline(cell, "m3", -0.7, net_y - 0.3, net_y + 0.3)
+
     # gate resistors
     low_p, high_p = resistor(cell, 105, 4.5, 60)
     low_n, high_n = resistor(cell, 108, 5.5, 60)
@@ -480,7 +490,7 @@ def return_stage(labelled):
     names = ["fp1", "vss", "fp2", "fn1", "vdd", "fn2", "fpr", "fpg", "fnr", "fng"]
     x = {net: 96.5 + 0.7 * k for k, net in enumerate(names)}
     joins = {net: [] for net in names}
-    for tracks in (n1, g1, n2, g2, p1, h1, p2, h2):
+    for tracks in (n1, g1, n2, g2, p1, h1, p2, h2, kp, kn):
         for net, net_y in tracks.items():
             joins[net].append(net_y)
     for net, end, head in (("fpr", 106.0, low_p), ("fpg", 106.0, high_p), ("fnr", 109.0, low_n), ("fng", 109.0, high_n)):
@@ -506,7 +516,9 @@ def return_stage(labelled):
     if labelled:
         label(cell, "m4", "vdd", 0, 70.0)
         label(cell, "m4", "vss", 0, -4.0)
-    return cell, {net: (x[net], joins[net]) for net in names}
+    pins = {net: (x[net], joins[net]) for net in names}
+    pins.update({net: (-0.7, [net_y]) for net, net_y in bias.items()})
+    return cell, pins
 
 
 # opamp
@@ -555,8 +567,11 @@ def opamp():
         via(cell, x, y, "m3", "m4")
     for net, y in (("nbias", 87.1), ("pbias", 100.9), ("gp", 76.65), ("gn", 77.25)):
         via(cell, *pin("xout", net, y), "m2", "m4")
-    jog(cell, 190.0, [pin("xin", "nbias", 26.0), pin("xrep", "nbias", 26.0), pin("xout", "nbias", 87.1)])
-    jog(cell, 196.0, [pin("xin", "pbias", 120.0), pin("xrep", "pbias", 120.0), pin("xout", "pbias", 100.9)])
+    nbias_y, pbias_y = 115 + back["nbias"][1][0], 115 + back["pbias"][1][0]
+    jog(cell, 190.0, [pin("xin", "nbias", 26.0), pin("xrep", "nbias", 26.0), pin("xout", "nbias", 87.1),
+                      pin("xret", "nbias", nbias_y)])
+    jog(cell, 196.0, [pin("xin", "pbias", 120.0), pin("xrep", "pbias", 120.0), pin("xout", "pbias", 100.9),
+                      pin("xret", "pbias", pbias_y)])
 
     # folding nodes, apart from their partners
     jog(cell, 191.0, [pin("xin", "fn1", 3.0), pin("xsum", "fn1", 36.0), pin("xret", "fn1", 144.0)])

@@ -1,7 +1,10 @@
 import os
+import re
 import shutil
 import subprocess
+import tomllib
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice")
 
@@ -38,3 +41,26 @@ def run_deck(folder, name, text, timeout=600):
         handle.write(text)
     return subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment,
                           capture_output=True, text=True, timeout=timeout)
+
+
+# stages inside igf_opamp, whose nets the extracted opamp names xin_csn in place of xin.csn
+OPAMP_STAGES = {"xin", "xsum", "xout", "xrep"}
+VOLTAGE = re.compile(r"\bv\(([^)]+)\)", re.I)
+
+
+def drawn_cells(config=os.path.join(ROOT, "signoff", "igf.toml")):
+    """cells that signoff simulates from their extracted layout"""
+    with open(config, "rb") as handle:
+        return {cell["name"] for cell in tomllib.load(handle).get("cell", []) if cell.get("layout")}
+
+
+def as_drawn(node, drawn):
+    parts = node.split(".")
+    if "igf_opamp" in drawn and len(parts) >= 2 and parts[-2] in OPAMP_STAGES:
+        return ".".join(parts[:-2] + [f"{parts[-2]}_{parts[-1]}"])
+    return node
+
+
+def drawn_text(text, drawn):
+    """every v(node) of a deck or include renamed for the extracted cells"""
+    return VOLTAGE.sub(lambda match: f"v({as_drawn(match.group(1), drawn)})", text)

@@ -4,7 +4,7 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-from kit import KIT, prepare
+from kit import KIT, as_drawn, drawn_cells, prepare
 
 HEADER = """* operating point for nodesets, typical corner
 .lib {kit}/models/cornerMOShv.lib mos_tt
@@ -63,12 +63,12 @@ def main():
         sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
         sys.exit(f"nodeset: ngspice failed on {run}")
 
-    nodesets = []
+    nodesets, drawn = [], drawn_cells()
     with open(table) as handle:
         for line in handle:
             match = re.match(r"([^\s=#]+) = (\S+)$", line.strip())
             if match and not match.group(1).startswith("n."):
-                nodesets.append(f".nodeset v({match.group(1)})={float(match.group(2)):.5g}")
+                nodesets.append(f".nodeset v({as_drawn(match.group(1), drawn)})={float(match.group(2)):.5g}")
     if len(nodesets) < 10:
         sys.exit(f"nodeset: only {len(nodesets)} nodes read from {table}")
     with open(output, "w") as handle:
