@@ -72,6 +72,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
+	signoff run signoff/opamp.toml
 	signoff run signoff/igf.toml
 
 check: test klayout-lvs signoff

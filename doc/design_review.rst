@@ -219,14 +219,15 @@ figures are on the schematic, from the runs named in each row.
    * - The PMOS switch's bulk is on csp, while the plan put it in the tail's
        NWell.
      - minor
-     - The PMOS switch keeps its bulk on csp (igf_input, xmps), so it belongs
-       in its pair's NWell. The opamp is not drawn yet, so lvs has not run on
-       it.
-     - lvs of the drawn opamp, not built yet (``opamp-layout`` in
-       ``signoff/pending``)
+     - The PMOS switch keeps its bulk on csp (igf_input, xmps), and the
+       layout places its instances at both ends of the PMOS pair's rows, in
+       the pair's NWell tied to csp.
+     - lvs of the drawn opamp (``signoff run signoff/opamp.toml``, Magic and
+       netgen) and ``make klayout-lvs`` (the PDK's KLayout deck)
    * - A planted layout fault that flips a device in the centroid keeps its
        connectivity, so no check sees it.
      - minor
-     - The layout fault will leave out a via so that a net opens. It comes
-       with the drawn opamp.
-     - not built yet (``layout-fault`` in ``signoff/pending``)
+     - The layout fault leaves out the via that joins the output stage to
+       the out port line, so out opens.
+     - planted fault ``layout_out_via`` in ``signoff/opamp.toml``, caught by
+       lvs

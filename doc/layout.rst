@@ -5,8 +5,8 @@ The opamp is drawn by one script, layout/igf_opamp.py, which runs on
 KLayout's Python module ($PYTHON_EXE) with the PDK's PCells (library SG13_dev).
 ``make build`` writes build/gds/igf_opamp.gds. Every device is one PCell
 instance placed at explicit coordinates, and every wire is an explicit box.
-The drawn netlist is that of cells/ without the estimated wire loads
-(cparasitic).
+The drawn netlist is that of cells/. The opamp's stages carry no estimated
+wire loads, since every row of the filter is simulated on the extracted opamp.
 
 .. image:: igf_opamp.png
 
@@ -36,8 +36,9 @@ and wires between them. The cell is 325 by 191 um.
      - output devices, class-AB control and the capacitors xccn and xccd
    * - igf_return
      - xret at (212, 115)
-     - mirrors xrnd, xrno, xrpd, xrpo and the gate resistors xrfn, xrfp of the
-       common-mode return, which the schematic holds in igf_opamp itself
+     - mirrors xrnd, xrno, xrpd, xrpo, the keepers xrkn, xrkp and the gate
+       resistors xrfn, xrfp of the common-mode return, which the schematic
+       holds in igf_opamp itself
 
 The replica stage xrep is the same cell as xin, so every change to the input
 stage reaches both.
@@ -132,9 +133,8 @@ Checks
 
 ``make klayout-lvs`` runs the PDK's KLayout LVS deck on build/gds/igf_opamp.gds
 against a copy of the netlists that tools/klayout_lvs.py writes to
-build/klayout_lvs. The copy has no cparasitic lines and no comments, and
-names each device with its element letter (M, R, C), which the deck's reader
-needs. The target prints the deck's Outcome line and fails on a mismatch, a
+build/klayout_lvs. The copy has no comments and names each device with its
+element letter (M, R, C), which the deck's reader needs. The target prints the deck's Outcome line and fails on a mismatch, a
 missing file, or a run that ends without an Outcome line.
 
 Each block was checked alone as it was drawn. The script draws one block with
@@ -151,6 +151,12 @@ its own port labels as the top cell when the cell's name is given::
 The extra deck (rule_decks/sg13g2_maximal.drc, run with ``-rd threads=1
 -rd run_mode=flat``) holds the minimum-area and latch-up rules, which the
 main deck does not.
+
+The blocks were checked alone while they were drawn, and the whole opamp is
+checked on every revision. The igf_opamp row comes from ``make klayout-lvs``
+and the two deck commands above on this revision, which added the keepers to
+igf_return. The block rows come from the same commands on the revision that
+first drew the whole opamp, and the blocks have not changed since.
 
 .. list-table::
    :header-rows: 1
@@ -172,11 +178,79 @@ main deck does not.
      - 0
      - 0
      - Comparison mode: PASS (netlists match)
-   * - igf_return
-     - 0
-     - 0
-     - no subcircuit of its own, checked within igf_opamp
    * - igf_opamp
      - 0
      - 0
      - Comparison mode: PASS (netlists match)
+
+Sign-off
+--------
+
+``signoff run signoff/opamp.toml`` judges the drawn opamp alone: the PDK's
+KLayout main and extra DRC decks, LVS by Magic and netgen, and extraction
+(capacitance only). Its one row, ft_mid, is the unity-gain frequency of the
+extracted opamp at vdd/2, open loop, with I0 of 40 uA from ideal sources and
+the load of filter position b (10 kohm and 5 pF), at least 50 MHz. The planted
+fault ``layout_out_via`` drops the via between the output stage and the out
+port line, and lvs must catch it. On this revision the run reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Result
+   * - drc, lvs, pex
+     - pass
+   * - area
+     - 62,075 um2
+   * - wiring capacitance
+     - 3,924 fF in all
+   * - ft_mid at tt_3v3_27c, ss_3v0_m40c, ff_3v6_125c
+     - 95.3, 103.3 and 73.6 MHz
+   * - fault layout_out_via
+     - caught by lvs (port out lacks the output devices and the top plate of
+       xccn)
+
+Extraction
+----------
+
+Every bench of ``signoff/igf.toml`` runs on the extracted opamp, so the
+stages carry no estimated wire loads. The extracted wiring is larger than the
+estimates that the schematics carried before the layout. The capacitance of
+each net below is the sum of its capacitors in the extracted netlist of the
+run above, coupling included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Former estimate (fF)
+     - Extracted (fF)
+   * - fn1, fn2
+     - 20, 20
+     - 185, 234
+   * - fp1, fp2
+     - 20, 20
+     - 164, 221
+   * - gp, gn
+     - 20, 20
+     - 108, 77
+   * - csn, csp of xin
+     - 8, 10
+     - 71, 169
+   * - dsn, dsp of xin
+     - 10, 10
+     - 161, 134
+   * - vrn, vrp of xin
+     - 5, 5
+     - 153, 139
+   * - inp, inn
+     - none
+     - 93, 311
+   * - out
+     - 30
+     - 57
+
+Most of inn's capacitance is the gate wiring of the replica stage, whose
+gates sit on inn. In a follower inn is the output, so it adds to the output
+load and not to the input.

@@ -71,7 +71,7 @@ def test_nodeset_values_are_near_the_supply_range():
 def test_filter_decks_take_the_nodesets(deck):
     with open(os.path.join(ROOT, "benches", deck)) as handle:
         text = handle.read()
-    assert ".include $ROOT/benches/nodesets.inc" in text
+    assert ".include $ROOT/build/nodesets.inc" in text
     assert not re.search(r"^\.nodeset", text, re.M)
     assert "optran 1 1 1 0 10u 0" in text
 
@@ -126,3 +126,20 @@ def _devices(text):
             subckt = words[1]
         elif words and offset_sys.DEVICE.search(line.split(";")[0]):
             yield subckt, words
+
+
+def test_drawn_names_follow_the_extracted_opamp():
+    import kit
+    drawn = {"igf_opamp"}
+    assert kit.as_drawn("xf.xopa.xin.csn", drawn) == "xf.xopa.xin_csn"
+    assert kit.as_drawn("xcab.xsum.ta", drawn) == "xcab.xsum_ta"
+    assert kit.as_drawn("xf.xopa.fn1", drawn) == "xf.xopa.fn1"
+    assert kit.as_drawn("xf.xbias.source", drawn) == "xf.xbias.source"
+    assert kit.as_drawn("xf.xopa.xin.csn", set()) == "xf.xopa.xin.csn"
+    text = ".nodeset v(xf.xopa.xrep.dsn)=1 v(xf.xrca.mid)=2"
+    assert kit.drawn_text(text, drawn) == ".nodeset v(xf.xopa.xrep_dsn)=1 v(xf.xrca.mid)=2"
+
+
+def test_the_drawn_cells_come_from_the_configuration():
+    import kit
+    assert kit.drawn_cells() == {"igf_opamp"}

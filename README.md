@@ -45,8 +45,11 @@ poles do.
 | igf_lpf | cells/igf_lpf.spice | filter top: igf_bias, two igf_opamp, the two RC sections |
 
 Every block is a hand-written SPICE subcircuit, and each device carries the
-reason for its size. The schematics carry estimated wire loads (cparasitic).
-No block is drawn yet.
+reason for its size. The opamp is drawn (the Layout document, and
+layout/igf_opamp.py), and every row of the filter is simulated with the opamp
+extracted from that layout. The bias block, the filter's passives and the top
+level are not drawn yet, and their schematics carry estimated wire loads
+(cparasitic).
 
 ## Results
 
@@ -95,14 +98,14 @@ Budgets inside the opamp, from the make targets below on the same cells
 | Budget | Aim | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c | Status |
 |---|---|---|---|---|---|
 | least ft, A / B (`ugf` runs) | 60 MHz at tt, 50 at ss | 75.5 / 62.5 MHz | 66.2 / 55.2 MHz | 81.2 / 65.8 MHz | met |
-| ft variation over vdd/2 ± 1 V, A / B (`make gm UGF=...`) | at most 7% | 6.1 / 6.4% | 7.2 / 7.7% | 8.4 / 5.9% | open |
-| spread of the lone-pair plateaus and the middle in ft, A / B | at most 3% | 2.8 / 4.2% | 3.4 / 5.2% | 3.7 / 3.1% | open |
-| ft droop at 0.2 V from a rail, A / B | at most 5% | 1.8 / 1.4% | 0.5 / 0.0% | 7.4 / 7.0% | open |
+| ft variation over vdd/2 ± 1 V, A / B (`make gm UGF=...`) | at most 7% | 6.2 / 6.3% | 7.4 / 7.6% | 8.4 / 5.9% | open |
+| spread of the lone-pair plateaus and the middle in ft, A / B | at most 3% | 2.6 / 4.1% | 3.3 / 5.1% | 3.8 / 3.1% | open |
+| ft droop at 0.2 V from a rail, A / B | at most 5% | 1.8 / 1.4% | 0.4 / 0.0% | 7.3 / 7.0% | open |
 | systematic offset of one follower (`make offset-sys`) | at most 1.5 mV | 0.09 | 0.07 | 0.12 | met |
 | PMOS pair's offset, one sigma (`make offset-shares`, 30 seeds) | at most 1.5 mV | 1.94 | 1.72 | 2.41 | open |
 | NMOS pair's offset, one sigma | at most 1.5 mV | 1.34 | 1.33 | 1.37 | met |
 | summing stage's offset, one sigma | at most 1.5 mV | 0.85 | 0.78 | 0.86 | met |
-| common-mode return's offset, one sigma, mid common mode | at most 1 mV | 0.51 | 0.50 | 0.54 | met |
+| common-mode return's offset, one sigma, mid common mode | at most 1 mV | 0.48 | 0.47 | 0.52 | met |
 
 The input stage document (Input stage, section Unity-gain frequency) splits
 the ft variation into its causes at each corner.
@@ -115,7 +118,9 @@ The open budgets stand in `signoff/pending` under `ft-budget` and
 its response and its two-tone transient to `build/sim/response.png`.
 
 `make check` runs the tests (pytest), the KLayout LVS of the drawn opamp
-(`make klayout-lvs`), then `signoff run signoff/igf.toml`, and prints
+(`make klayout-lvs`), then `signoff run signoff/opamp.toml` (the drawn opamp
+alone: DRC, LVS, extraction, one row and the planted layout fault) and
+`signoff run signoff/igf.toml` (every row of the filter), and prints
 `signoff/pending`. This is what CI runs, through `.ci/run`. The ugf
 bench takes most of it: a DC sweep gives each common-mode point its nodesets,
 and the points then run in parallel (`IGF_JOBS` caps them).
@@ -131,25 +136,29 @@ Other targets:
 | `make nodesets` | rewrites benches/nodesets.inc, the operating-point fit that the offset, THD and bias-check decks start from; run it after every cell change |
 | `make crossings` | the shortest bench of each block at the crossings of the specification's ranges, through benches/study/crossings.toml, outside CI; the Crossings document records the figures |
 | `make psrr-opamp` | one opamp's input-referred supply rejection in position B, with the Cc split swept, at the three corners |
-| `make build` | the generated includes that the benches need (nodesets of the ugf bench, the gate-voltage probe), and the opamp's layout in build/gds/igf_opamp.gds |
-| `make klayout-lvs` | the PDK's KLayout LVS deck on the drawn opamp against its netlists without the wire loads; prints the deck's outcome and fails unless the netlists match |
+| `make build` | the opamp's layout in build/gds/igf_opamp.gds, and the generated includes that the benches need (nodesets, the gate-voltage probe), which name the opamp's inner nets as its extraction does (xin_csn for xin.csn) while signoff/igf.toml gives igf_opamp a layout |
+| `make klayout-lvs` | the PDK's KLayout LVS deck on the drawn opamp against its netlists; prints the deck's outcome and fails unless the netlists match |
 | `make layout-png` | redraws doc/igf_opamp.png from the layout; the Layout document describes the drawing and its checks |
 
 ## Planted faults
 
 Each planted fault is a patch that `signoff run` applies to a copy of the
-project, and the row named must then fail.
+project, and the row or check named must then fail.
 
 | Fault | Patch | Row that catches it |
 |---|---|---|
 | start-up injector wired to nbias instead of pbias | tests/faults/startup_injector_node.patch | startup (1000 us at tt) |
+| the via from the output stage up to the out port line left out of the layout script, so out opens | tests/faults/layout_out_via.patch (in signoff/opamp.toml, rebuilt by `make build`) | lvs of the drawn opamp |
 
 ## Tools
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice with the kit's
-OSDI models, Python 3 with numpy, scipy, pytest and matplotlib (installed from
-PyPI by `.ci/run`), and the sign-off command `signoff`. The sign-off is
-`signoff run signoff/igf.toml`. Its last line is the verdict, and only
+OSDI models, KLayout's Python module ($PYTHON_EXE) for the layout script and
+the PDK's KLayout LVS deck, Python 3 with numpy, scipy, pytest and matplotlib
+(installed from PyPI by `.ci/run`), and the sign-off command `signoff`, which
+runs KLayout, Magic and netgen itself. The sign-off is
+`signoff run signoff/igf.toml`, with `signoff run signoff/opamp.toml` for the
+drawn opamp alone. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`, each row with its reason.
 
@@ -159,6 +168,7 @@ stands in `signoff/pending`, each row with its reason.
   that cover them.
 - doc/failures.rst: design failures met so far, with cause and fix.
 - doc/input_stage.rst: the input stage, its sizes and its figures per cause.
+- doc/layout.rst: the drawn opamp, its matching, its checks and its extraction.
 - doc/crossings.rst: the crossings of the specification's ranges, their
   figures and the command that made them.
 - measure/README.md: the measurement code and the data files that the benches
