@@ -213,8 +213,8 @@ def output_stage(labelled):
 
     # compensation
     cap_x, cap_d = 47.0, 77.5
-    place(cell, pcell("cmim", w="27.5u", l="27.5u"), cap_x, 0)
-    place(cell, pcell("cmim", w="12.7u", l="12.7u"), cap_d, 0)
+    place(cell, pcell("cmim", w="28.3u", l="28.3u"), cap_x, 0)
+    place(cell, pcell("cmim", w="13.1u", l="13.1u"), cap_d, 0)
     box(cell, "tm1", cap_x - 3.0, 5.0, cap_x + 1.0, 7.0)
     stack(cell, cap_x - 2.2, 6.0, "m2", "tm1")
     hline(cell, "m2", 43.0, cap_x - 2.2, 6.0)
@@ -223,7 +223,7 @@ def output_stage(labelled):
     box(cell, "tm1", cap_d + 2.0, -3.0, cap_d + 4.0, 1.0)
     stack(cell, cap_d + 3.0, -2.0, "m2", "tm1")
     hline(cell, "m2", cap_x + 3.0, cap_d + 3.0, -2.0)
-    box(cell, "m5", cap_d + 2.0, 12.7, cap_d + 4.0, 32.0)
+    box(cell, "m5", cap_d + 2.0, 13.1, cap_d + 4.0, 32.0)
     stack(cell, cap_d + 3.0, 31.0, "m4", "m5")
 
     # supplies
