@@ -5,8 +5,8 @@ The plan was reviewed before design work against concrete cases at the worst
 corner. A second set of cases was raised later from the plan and the
 specification alone. Each finding that held is listed below with the run that
 covers it. Figures quoted here come from ``signoff sim`` runs of each bench at
-each corner on this revision's cells, on the schematic netlists, unless a row
-names another run. ``signoff sim`` stands for ``signoff sim signoff/igf.toml
+each corner on the schematic netlists of revision 2cf42ee, before the keepers
+and before the opamp was drawn, unless a row names another run. ``signoff sim`` stands for ``signoff sim signoff/igf.toml
 BENCH --corner CORNER`` and ``signoff run`` for the whole configuration.
 
 Findings on the plan

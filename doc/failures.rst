@@ -246,7 +246,7 @@ gate voltage probe runs at those common modes.
 
 The same DC sweep gives fn2 - inp at a common mode of 0.2 V as 3.02 V at
 ff_3v6_125c and 2.81 V at tt_3v3_27c, so the window at ff is 0.28 V wide on
-this revision. A leak of 0.25 uA from fn2 alone moves the output by about
+the revision before the clamps. A leak of 0.25 uA from fn2 alone moves the output by about
 0.4 mV there. Ideal clamps written as behavioural sources in the clip deck
 set what a clamp must do. A weak-inversion law, 0.25 uA at 3.02 V rising by e
 every 48 mV at 125 C (36 mV and 2.81 V at 27 C), on fn2 and fp2 against inp,
@@ -666,8 +666,8 @@ length (0.4 um PMOS, 0.45 um NMOS), which alone raised B from 57.2 to
 switch mirrors, latch guard, replica feeds, summing stage and common-mode
 return run at twice their current, with widths and resistors scaled to keep
 their operating points, while the pairs and their replicas keep their size.
-The pairs then give 1.53 times the middle gm and Cc is 1.14 pF. On this
-revision's cells the ugf bench (``signoff sim signoff/igf.toml ugf`` at each
+The pairs then give 1.53 times the middle gm and Cc is 1.14 pF. On the cells
+of revision 2cf42ee the ugf bench (``signoff sim signoff/igf.toml ugf`` at each
 corner, schematic) reads the least ft of B at 62.6, 55.2 and 65.9 MHz at
 tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c, and the least phase margin at 64.0,
 66.1 and 60.8 deg.
