@@ -65,8 +65,8 @@ Figures
 From ``IGF_JOBS=1 make crossings`` on the schematic of the cells of revision
 2cf42ee, before the keepers of the common-mode return and before the opamp
 was drawn (25 minutes 27 seconds of wall time, sharing the machine with other
-runs), verdict ``SIGNOFF PASS crossings``. The target now simulates the
-extracted opamp, as signoff/igf.toml does, and has not been run on it yet. A and
+runs), verdict ``SIGNOFF PASS crossings``. It has not been run on the
+drawn opamp. A and
 B are the two filter positions; the phase margin is the least of A, B and B
 unloaded.
 

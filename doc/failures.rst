@@ -724,8 +724,8 @@ as well.
 
 An offset study on the cells before the tails were doubled (switches at twice
 both pair devices) read four instances of 7.15/0.55 um with two fingers each
-at 1.76, 1.68 and 1.93 mV for the PMOS pair alone (100 seeds). On this
-revision's cells, with the switch as wide as both pair devices (57.2 um),
+at 1.76, 1.68 and 1.93 mV for the PMOS pair alone (100 seeds). On the cells
+of revision 2cf42ee, with the switch as wide as both pair devices (57.2 um),
 inp's capacitance change read 75.5 fF at tt_3v3_27c and 78.3 fF at
 ff_3v6_125c (``signoff sim signoff/igf.toml inp_cap``, schematic) against the
 row's 75 fF, and the cell went back to four instances of 6.5/0.5 um. With
@@ -737,3 +737,21 @@ at one sigma against 2 mV. Both misses stand in ``signoff/pending`` under
 common-mode return (0.51, 0.50 and 0.54 mV at mid common mode) meet their
 budgets, the systematic offset reads 0.119 mV at worst (``make offset-sys``),
 and the offset row reads 6.9, 6.6 and 7.3 mV against 20 mV.
+
+Phase margin of the extracted opamp
+-----------------------------------
+
+The first run of the ugf bench on the extracted opamp (revision e251078,
+``signoff sim signoff/igf.toml ugf --corner ff_3v6_125c``) read a least phase
+margin of 54.4 degrees in position B at a common mode of 1.05 V, under the
+phase margin row's 55 degrees. The schematic of the same cells, which carried
+20 fF estimates on the folding nodes and the output gates, read 60.8. The
+extraction holds 164 to 234 fF on each folding node and 77 to 108 fF on the
+output gates, and ft of B at ff rose by up to 5% over the upper half of the
+range, while the non-dominant poles moved down. Every other corner held
+(59.8 degrees at tt_3v3_27c and 62.8 at ss_3v0_m40c).
+
+Cc was raised from 1.14 to 1.21 pF (xccn 28.3 um square), and the ripple
+cancelling capacitor xccd with it, from 0.25 to 0.27 pF. The figures of this
+revision are in the README's results, from the CI run that names them.
+

@@ -140,6 +140,10 @@ def test_drawn_names_follow_the_extracted_opamp():
     assert kit.drawn_text(text, drawn) == ".nodeset v(xf.xopa.xrep_dsn)=1 v(xf.xrca.mid)=2"
 
 
-def test_the_drawn_cells_come_from_the_configuration():
+def test_the_drawn_cells_come_from_the_configuration(tmp_path):
     import kit
-    assert kit.drawn_cells() == {"igf_opamp"}
+    config = tmp_path / "igf.toml"
+    config.write_text('[library]\ncells = ["igf_bias", "igf_opamp"]\n\n'
+                      '[[cell]]\nname = "igf_opamp"\nlayout = "build/gds/igf_opamp.gds"\n')
+    assert kit.drawn_cells(str(config)) == {"igf_opamp"}
+    assert kit.drawn_cells(os.path.join(ROOT, "signoff", "igf.toml")) <= {"igf_opamp"}

@@ -40,7 +40,7 @@ poles do.
 | igf_bias | cells/igf_bias.spice | NMOS beta multiplier, K = 4, on one rppd resistor, with start-up. I0 = 40 uA at typical |
 | igf_input | cells/igf_input.spice | NMOS and PMOS pairs of four instances per device, current switches, degenerated 1:1 hand-over mirrors, replica switch levels, latch guard |
 | igf_summing | cells/igf_summing.spice | self-biased complementary folded cascode at about 2·I0 per branch |
-| igf_output | cells/igf_output.spice | class-AB common-source output at the kit's minimum length, floating class-AB control, cascode compensation of 1.14 pF |
+| igf_output | cells/igf_output.spice | class-AB common-source output at the kit's minimum length, floating class-AB control, cascode compensation of 1.21 pF |
 | igf_opamp | cells/igf_opamp.spice | the three stages above, and a replica input stage on inn that returns the pairs' common-mode current to the folding nodes |
 | igf_lpf | cells/igf_lpf.spice | filter top: igf_bias, two igf_opamp, the two RC sections |
 
@@ -53,12 +53,14 @@ level are not drawn yet, and their schematics carry estimated wire loads
 
 ## Results
 
-The figures below come from `signoff sim signoff/igf.toml BENCH --corner
-CORNER`, one run for each bench and corner, on this revision's cells,
-simulated from the schematic netlists with estimated wire loads. They are not
-from the drawn opamp, which does not exist yet, nor from the model. "A" and
-"B" are the two opamps' filter positions. Rows marked open stand in
-`signoff/pending` with their reason.
+The figures below come from the CI run of revision REVISION (`bash .ci/run`,
+which runs `signoff run signoff/igf.toml`), read from its
+build/signoff/igf/spec/values.csv. Both opamps are simulated from the netlist
+extracted from the drawn opamp (capacitance only), and the bias block and the
+filter's passives from their schematics with estimated wire loads. No figure
+comes from the model, which does not exist yet. "A" and "B" are the two
+opamps' filter positions. Rows marked open stand in `signoff/pending` with
+their reason.
 
 | Row | Limit | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c | Status |
 |---|---|---|---|---|---|
@@ -92,8 +94,11 @@ A start-up time of 0 means that the reference and both followers had settled
 before vdd reached 90% of its final value. An "open" row means that the
 verdict is SIGNOFF OPEN, not PASS.
 
-Budgets inside the opamp, from the make targets below on the same cells
-(schematic):
+Budgets inside the opamp, from the make targets below on the schematic of
+revision e296d8c. Its cells differ from this revision's in the keeper xrkn
+(0.5/2 um there, 1.5/6 um here), in Cc (1.14 pF there, 1.21 pF here) and in
+the stages' estimated wire loads, which the drawn opamp replaces. The least
+ft is the extracted opamp's, from the CI run above.
 
 | Budget | Aim | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c | Status |
 |---|---|---|---|---|---|
