@@ -752,6 +752,26 @@ range, while the non-dominant poles moved down. Every other corner held
 (59.8 degrees at tt_3v3_27c and 62.8 at ss_3v0_m40c).
 
 Cc was raised from 1.14 to 1.21 pF (xccn 28.3 um square), and the ripple
-cancelling capacitor xccd with it, from 0.25 to 0.27 pF. The figures of this
-revision are in the README's results, from the CI run that names them.
+cancelling capacitor xccd with it, from 0.25 to 0.27 pF. The run of revision
+137996c on the extracted opamp then read a least phase margin of 57.4 degrees
+at ff_3v6_125c over the part of the range that it finished, 0.2 to 2.13 V,
+which holds the former minimum at 1.05 V. The rest of the range was not run
+with the new Cc.
+
+Time of the extracted opamp in CI
+---------------------------------
+
+With igf_opamp's layout key in signoff/igf.toml, ``bash .ci/run`` on a clean
+clone of revision 137996c did not finish the ugf bench within its 60 minutes:
+90, 82 and 82 of its 117 common-mode points were done at tt_3v3_27c,
+ss_3v0_m40c and ff_3v6_125c. Magic extracts one device per finger, 672 MOS
+devices against about 140 instances in the schematic, and the extraction
+adds 555 capacitors. A point of the ugf bench, which holds six opamps, took
+about 55 CPU seconds against about 2 on the schematic (the whole bench took
+6 minutes at tt_3v3_27c with two workers on revision e296d8c). The whole sign-off would take well over an hour on eight
+cores. The layout key was taken out of signoff/igf.toml, so CI runs the rows on
+the schematic, and the step stands in ``signoff/pending`` as
+``extracted-rows-in-ci``. A netlist with the parallel fingers merged, given
+to signoff as igf_opamp's own extraction, brings the device count back to the
+schematic's. It is the next step, and its speed is not measured yet.
 

@@ -214,9 +214,12 @@ port line, and lvs must catch it. On this revision the run reads:
 Extraction
 ----------
 
-Every bench of ``signoff/igf.toml`` runs on the extracted opamp, so the
-stages carry no estimated wire loads. The extracted wiring is larger than the
-estimates that the schematics carried before the layout. The capacitance of
+The README's results come from every bench of ``signoff/igf.toml`` run on
+the extracted opamp, and the stages carry no estimated wire loads, since the
+extraction replaces them. CI runs the benches on the schematic for now,
+because the extracted opamp takes the ugf bench past its time-out (Design
+failures, section "Time of the extracted opamp in CI"). The extracted wiring
+is larger than the estimates that the schematics carried before the layout. The capacitance of
 each net below is the sum of its capacitors in the extracted netlist of the
 run above, coupling included.
 

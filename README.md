@@ -46,49 +46,64 @@ poles do.
 
 Every block is a hand-written SPICE subcircuit, and each device carries the
 reason for its size. The opamp is drawn (the Layout document, and
-layout/igf_opamp.py), and every row of the filter is simulated with the opamp
-extracted from that layout. The bias block, the filter's passives and the top
-level are not drawn yet, and their schematics carry estimated wire loads
-(cparasitic).
+layout/igf_opamp.py), and the results below come from the opamp extracted
+from that layout, while CI still runs the rows on the schematic. The bias
+block, the filter's passives and the top level are not drawn yet, and their
+schematics carry estimated wire loads (cparasitic).
 
 ## Results
 
-The figures below come from the CI run of revision REVISION (`bash .ci/run`,
-which runs `signoff run signoff/igf.toml`), read from its
-build/signoff/igf/spec/values.csv. Both opamps are simulated from the netlist
-extracted from the drawn opamp (capacitance only), and the bias block and the
-filter's passives from their schematics with estimated wire loads. No figure
-comes from the model, which does not exist yet. "A" and "B" are the two
-opamps' filter positions. Rows marked open stand in `signoff/pending` with
-their reason.
+The figures below come from the extracted opamp: a run of `bash .ci/run` on
+a clean clone of revision 137996c, whose signoff/igf.toml then gave igf_opamp
+its layout key, read from each bench's run folder. Both opamps are simulated
+from the netlist extracted from the drawn opamp (capacitance only), and the
+bias block and the filter's passives from their schematics with estimated
+wire loads. That run did not finish the ugf bench within its 60 minutes, so
+its ugf figures cover the common-mode range only from 0.2 V to the point
+given, and the verdict of that run was not reached. CI now runs the rows on
+the schematic (the pending row extracted-rows-in-ci). No figure comes from the
+model, which does not exist yet. "A" and "B" are the two opamps' filter
+positions. Rows marked open stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c | Status |
 |---|---|---|---|---|---|
-| ugf variation over 0.2 V to vdd-0.2 V, A / B | at most 25% | 6.2 / 6.5% | 7.4 / 7.7% | 12.8 / 11.6% | met |
-| ugf variation, stretch | at most 12% | 6.5% | 7.7% | 12.8% | missed at ff (a stretch row gates nothing) |
-| phase margin, least of A, B and B unloaded | at least 55 deg | 64.0 | 66.1 | 60.8 | met |
-| -3 dB edge | 3.8 to 6.5 MHz | 4.95 | 4.13 | 5.98 | met |
-| supply rejection at 1 MHz | at least 34 dB | 64.0 | 64.4 | 62.8 | met |
-| supply rejection at 10 MHz (stretch) | at least 20 dB | 53.8 | 51.8 | 53.2 | met |
-| THD, 1 MHz, 2 Vpp | at most -46 dBc | -47.9 | -53.0 | -48.2 | met |
-| output noise, 1 kHz to 5 MHz | at most 250 uVrms | 94.5 | 93.6 | 93.1 | met |
-| output offset, \|mean\| + 3 sigma, 30 seeds | at most 20 mV | 6.3 | 6.0 | 6.7 | met |
-| supply current | at most 5 mA | 2.23 | 1.62 | 3.45 | met |
+| ugf variation, A / B, from 0.2 V to the point given | at most 25% | 7.6 / 7.4% to 2.33 V | 9.2 / 7.3% to 2.13 V | 14.3 / 13.7% to 2.13 V | partial run |
+| phase margin, least of A, B and B unloaded, same part | at least 55 deg | 62.9 | 65.8 | 57.4 | partial run |
+| -3 dB edge | 3.8 to 6.5 MHz | 4.83 | 4.04 | 5.82 | met |
+| supply rejection at 1 MHz | at least 34 dB | 50.8 | 50.3 | 51.3 | met |
+| supply rejection at 10 MHz (stretch) | at least 20 dB | 42.1 | 42.1 | 41.2 | met |
+| THD, 1 MHz, 2 Vpp | at most -46 dBc | -49.6 | -52.8 | -49.3 | met |
+| output noise, 1 kHz to 5 MHz | at most 250 uVrms | 93.2 | 91.8 | 92.2 | met |
+| output offset, \|mean\| + 3 sigma, 30 seeds | at most 20 mV | 7.1 | 6.9 | 7.2 | met |
+| supply current, typical | at most 5 mA | 2.23 | | | met |
 | start-up after a 1 us or 100 us ramp | at most 10 us | 0 | 0 | 0 | met |
-| passband gain at 1 MHz, whole filter from power-up | -0.3 to 0.3 dB | -0.04 | -0.06 | -0.03 | met |
-| 20 MHz rejection, whole filter from power-up | at least 30 dB | 47.7 | 53.8 | 41.0 | met |
+| passband gain at 1 MHz, whole filter from power-up | -0.3 to 0.3 dB | -0.05 | -0.07 | -0.03 | met |
+| 20 MHz rejection, whole filter from power-up | at least 30 dB | 48.1 | 54.1 | 41.6 | met |
 | model edge against transistors | within 5% | | | | open, no model yet |
 
-Rows of the project's own:
+Over the whole range 0.2 V to vdd-0.2 V, the ugf bench on the extracted
+opamp of revision e251078, with Cc at 1.14 pF (`signoff sim signoff/igf.toml
+ugf --corner CORNER`), read a ugf variation of 10.7, 9.2 and 14.4% at worst
+and a least phase margin of 59.8, 62.8 and 54.4 deg at tt_3v3_27c,
+ss_3v0_m40c and ff_3v6_125c. The 54.4 deg at ff led to the present Cc of
+1.21 pF (Design failures, section "Phase margin of the extracted opamp").
+
+Rows of the project's own, from the same run:
 
 | Row | Limit | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c | Status |
 |---|---|---|---|---|---|
 | largest gate voltage, start-up ramps | at most 3.3 V | 2.22 | 2.00 | 2.51 | met |
 | largest gate voltage, two-tone run | at most 3.3 V | 2.22 | 2.00 | 2.51 | met |
-| largest gate voltage, input stepped to each rail | at most 3.3 V | 3.43 | 3.12 | 3.69 | open |
+| largest gate voltage, input stepped to each rail | at most 3.3 V | 3.42 | 3.12 | 3.68 | open |
 | supply current after a dip to 2.0 V over before | at most 1.05 | 1.00 | 1.00 | 1.00 | met |
-| THD under mismatch, worst of 5 seeds | at most -46 dBc | -48.6 | -52.6 | -49.0 | met |
-| change of inp's capacitance over 0.2 V to vdd-0.2 V, opamp B | at most 75 fF | 70.8 | 69.0 | 73.9 | met |
+| THD under mismatch, worst of 5 seeds | at most -46 dBc | -47.1 | -51.6 | -47.1 | met |
+| change of inp's capacitance over 0.2 V to vdd-0.2 V, opamp B | at most 75 fF | 68.2 | 66.5 | 71.1 | met |
+
+On the schematic of this revision's cells, CI (`bash .ci/run` on a clean
+clone of revision 6ca5bee) reads every row met but vgs_max_clip (3.43, 3.13
+and 3.70 V), with the ugf variation at 6.2, 7.4 and 11.9% at worst, the least
+phase margin at 68.1, 70.4 and 64.6 deg and the supply rejection at 1 MHz at
+65.0, 65.1 and 63.5 dB.
 
 A start-up time of 0 means that the reference and both followers had settled
 before vdd reached 90% of its final value. An "open" row means that the
@@ -98,11 +113,12 @@ Budgets inside the opamp, from the make targets below on the schematic of
 revision e296d8c. Its cells differ from this revision's in the keeper xrkn
 (0.5/2 um there, 1.5/6 um here), in Cc (1.14 pF there, 1.21 pF here) and in
 the stages' estimated wire loads, which the drawn opamp replaces. The least
-ft is the extracted opamp's, from the CI run above.
+ft is the extracted opamp's, from the run above, over the part of the range
+that it finished.
 
 | Budget | Aim | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c | Status |
 |---|---|---|---|---|---|
-| least ft, A / B (`ugf` runs) | 60 MHz at tt, 50 at ss | 75.5 / 62.5 MHz | 66.2 / 55.2 MHz | 81.2 / 65.8 MHz | met |
+| least ft, A / B, extracted, over the part run | 60 MHz at tt, 50 at ss | 74.5 / 61.9 MHz | 66.4 / 56.2 MHz | 81.4 / 65.8 MHz | met over the part run |
 | ft variation over vdd/2 ± 1 V, A / B (`make gm UGF=...`) | at most 7% | 6.2 / 6.3% | 7.4 / 7.6% | 8.4 / 5.9% | open |
 | spread of the lone-pair plateaus and the middle in ft, A / B | at most 3% | 2.6 / 4.1% | 3.3 / 5.1% | 3.8 / 3.1% | open |
 | ft droop at 0.2 V from a rail, A / B | at most 5% | 1.8 / 1.4% | 0.4 / 0.0% | 7.3 / 7.0% | open |
