@@ -21,7 +21,7 @@ build/nodesets.inc: benches/nodesets.inc tools/drawn_names.py $(DRAWN)
 build/gds/igf_opamp.gds: layout/igf_opamp.py
 	$(LAYOUT_PYTHON) layout/igf_opamp.py $@
 
-# the kit's KLayout LVS deck against igf_opamp's netlists without the wire loads
+# the kit's KLayout LVS deck against igf_opamp's netlists
 klayout-lvs: build/gds/igf_opamp.gds
 	$(LAYOUT_PYTHON) tools/klayout_lvs.py $< igf_opamp build/klayout_lvs
 

@@ -101,9 +101,10 @@ Rows of the project's own, from the same run:
 
 On the schematic of this revision's cells, CI (`bash .ci/run` on a clean
 clone of revision 6ca5bee) reads every row met but vgs_max_clip (3.43, 3.13
-and 3.70 V), with the ugf variation at 6.2, 7.4 and 11.9% at worst, the least
+and 3.70 V) and model_edge (no model yet), with the ugf variation at 6.2, 7.4 and 11.9% at worst, the least
 phase margin at 68.1, 70.4 and 64.6 deg and the supply rejection at 1 MHz at
-65.0, 65.1 and 63.5 dB.
+65.0, 65.1 and 63.5 dB. The opamp's stages carry no wire loads in that
+schematic, so these figures are kinder than the extracted ones above.
 
 A start-up time of 0 means that the reference and both followers had settled
 before vdd reached 90% of its final value. An "open" row means that the
