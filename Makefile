@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 CELLS := $(wildcard cells/igf_*.spice)
 CORNER ?= tt_3v3_27c
 
-.PHONY: all build klayout-lvs layout-png gmid gm psrr-opamp offset-sys offset-shares nodesets crossings sim test signoff check clean
+.PHONY: all build extracted klayout-lvs layout-png gmid gm psrr-opamp offset-sys offset-shares nodesets crossings sim test signoff check clean
 
 all: build
 
@@ -20,6 +20,16 @@ build/nodesets.inc: benches/nodesets.inc tools/drawn_names.py $(DRAWN)
 
 build/gds/igf_opamp.gds: layout/igf_opamp.py
 	$(LAYOUT_PYTHON) layout/igf_opamp.py $@
+
+# the netlist that signoff/igf.toml simulates for the drawn opamp: signoff's own extraction
+# (Magic, one device per finger) with the fingers merged by tools/merge_fingers.py; kept out
+# of build, since a planted layout fault must reach signoff's lvs rather than stop the build
+extracted: build/merged/igf_opamp.spice
+
+build/merged/igf_opamp.spice: build/gds/igf_opamp.gds tools/merge_fingers.py cells/igf_opamp.spice $(CELLS)
+	signoff extract signoff/opamp.toml igf_opamp
+	@mkdir -p $(@D)
+	$(PYTHON) tools/merge_fingers.py build/extracted/igf_opamp.spice $@
 
 # the kit's KLayout LVS deck against igf_opamp's netlists
 klayout-lvs: build/gds/igf_opamp.gds
@@ -57,13 +67,13 @@ nodesets:
 	$(PYTHON) benches/nodesets.py
 
 # the study configuration lives outside signoff/, so CI never runs it
-crossings: build
+crossings: build extracted
 	signoff run benches/study/crossings.toml || true
 	@test -f build/signoff/crossings/spec/table.md || { echo "crossings: no table, the run failed"; exit 1; }
 	cat build/signoff/crossings/spec/table.md
 	cat build/signoff/crossings/spec/values.csv
 
-sim: build
+sim: build extracted
 	signoff sim signoff/igf.toml ac --corner $(CORNER)
 	signoff sim signoff/igf.toml job --corner $(CORNER)
 	$(PYTHON) tools/plot_response.py build/signoff/igf.sim.ac/spec/ac/$(CORNER) build/signoff/igf.sim.job/spec/job/$(CORNER) build/sim/response.png
@@ -71,7 +81,7 @@ sim: build
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build extracted
 	signoff run signoff/opamp.toml
 	signoff run signoff/igf.toml
 
