@@ -29,7 +29,7 @@ extracted: build/merged/igf_opamp.spice
 build/merged/igf_opamp.spice: build/gds/igf_opamp.gds tools/merge_fingers.py cells/igf_opamp.spice $(CELLS)
 	signoff extract signoff/opamp.toml igf_opamp
 	@mkdir -p $(@D)
-	$(PYTHON) tools/merge_fingers.py build/extracted/igf_opamp.spice $@
+	$(PYTHON) tools/merge_fingers.py build/extracted/igf_opamp.spice $@ cells/igf_opamp.spice igf_opamp
 
 # the kit's KLayout LVS deck against igf_opamp's netlists
 klayout-lvs: build/gds/igf_opamp.gds

@@ -38,7 +38,7 @@ def test_fingers_add_up_with_the_turned_one_turned_back():
     words = line.split()
     assert words[1:6] == ["d", "g", "s", "b", "sg13_hv_nmos"]
     values = dict(w.split("=") for w in words[6:])
-    assert values["m"] == "3" and values["w"] == "3.375u" and values["l"] == "1.5u"
+    assert words[0] == "X0" and values["m"] == "3" and values["w"] == "3.375u" and values["l"] == "1.5u"
     # drain d: 1.1475 + 0.64125 (X1 turned: its as is on d) + 0.64125, over three
     assert float(values["ad"]) == pytest.approx(2.43e-12 / 3, rel=1e-6, abs=0)
     assert float(values["as"]) == pytest.approx(2.43e-12 / 3, rel=1e-6, abs=0)
@@ -51,6 +51,24 @@ def test_other_elements_are_copied_and_other_gates_stay_apart():
     assert "X4 d r s rppd l=36u w=2u b=0" in text
     assert "Cw0 d g 1.2e-15" in text and "Rfloat0 net_1 0 1e15" in text
     assert text.rstrip().endswith(".ends t")
+
+
+def test_fingers_split_into_the_schematics_devices(tmp_path):
+    (tmp_path / "inner.spice").write_text(
+        ".subckt inner d g s b\nxa d g s b sg13_hv_nmos w=6.75u l=1.5u ng=2 ; a pair device\n"
+        "xb d g s b sg13_hv_nmos w=6.75u l=1.5u ng=2\n.ends\n")
+    (tmp_path / "t.spice").write_text(".include inner.spice\n.subckt t d g s b\nx1 s g d b inner\n.ends\n")
+    counts = merge_fingers.schematic_counts(str(tmp_path / "t.spice"), "t")
+    assert counts == {("sg13_hv_nmos", "d", "g", "s", "b", 1.5e-6): 2}
+    lines = FINGERS.replace("X1 s g d", "X5 d g s b sg13_hv_nmos ad=0.6p pd=3.7u as=0.6p ps=3.7u w=3.375u l=1.5u pre_layout=0\nX1 s g d")
+    out, fingers, devices = merge_fingers.merge(lines.splitlines(keepends=True), counts)
+    assert (fingers, devices) == (5, 3)
+    split = [l.split() for l in out if l.startswith("X0_")]
+    assert [w[0] for w in split] == ["X0_0", "X0_1"] and all("m=2" in w for w in split)
+    with pytest.raises(ValueError):  # three fingers do not split into two devices
+        merge_fingers.merge(FINGERS.splitlines(keepends=True), counts)
+    with pytest.raises(ValueError):  # a schematic device that the extraction lacks
+        merge_fingers.merge(FINGERS.splitlines(keepends=True), {("sg13_hv_pmos", "d", "g", "s", "b", 1e-6): 1})
 
 
 def test_an_unknown_parameter_is_refused():

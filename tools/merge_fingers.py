@@ -1,28 +1,40 @@
 #!/usr/bin/env python3
-"""Merge the fingers of Magic's extracted netlist into one multiplied device each.
+"""Merge the fingers of Magic's extracted netlist into multiplied devices, one
+for each device of the schematic.
 
 Magic writes one MOS instance per finger (672 for igf_opamp), which makes a
 common-mode point of the ugf bench about 25 times slower than on the
 schematic. Fingers that share gate, bulk, model, w and l and whose drain and
-source join the same two nets become one instance of the kit's model with
-m = n, the finger's own w and l, and the mean of each finger's diffusion:
+source join the same two nets are parallel; the schematic's devices on the
+same nets, with the same model and l, number k (counting m), and the n
+fingers become k instances of the kit's model, each with m = n/k, the
+finger's own w and l, and the mean of the fingers' diffusion:
 
-    m  = n
+    m  = n / k
     as = sum(as_i) / n     ad = sum(ad_i) / n
     ps = sum(ps_i) / n     pd = sum(pd_i) / n
 
 with each finger turned before summing, so that its drain is the same net.
 The model multiplies every current, charge and junction area by m, and the
-junction capacitances are linear in area and perimeter, so the merged device
-has the fingers' currents and capacitances; its mismatch is drawn for the
-whole gate area m*w*l, as the schematic's devices are. ng = n with the summed
-areas is not the same device: PSP counts the gate-edge perimeter of a
-multi-finger device differently from n single fingers (1.8% more drain
-capacitance on three fingers). Wiring capacitors, resistors, MIM capacitors
-and floating-net resistors are copied unchanged. Usage:
+junction capacitances are linear in area and perimeter, so the merged devices
+have the fingers' currents and capacitances. The kit draws mismatch once per
+instance, with a length and width term of 3 nm that does not shrink with
+area; k instances draw it as often as the schematic does, where one instance
+for all n fingers would draw it once and make a four-instance pair's offset
+worse than the schematic's. Parallel fingers with no device in the schematic
+(shorted dummies) become one instance. ng = n with the summed areas is not
+the same device: PSP counts the gate-edge perimeter of a multi-finger device
+differently from n single fingers (1.8% more drain capacitance on three
+fingers). Wiring capacitors, resistors, MIM capacitors and floating-net
+resistors are copied unchanged. Usage:
 
-    merge_fingers.py IN.spice OUT.spice
+    merge_fingers.py IN.spice OUT.spice SCHEMATIC.spice CELL
+
+SCHEMATIC.spice holds CELL, and the subcircuits it instantiates are read from
+the files that it includes; an inner net n of instance x is named x_n, as
+signoff's extraction names it.
 """
+import os
 import re
 import sys
 from collections import OrderedDict
@@ -41,7 +53,57 @@ def si(text):
     return float(m.group(1)) * scale.get(m.group(2) or "", 1.0)
 
 
-def merge(lines):
+def read_subckts(path, cells=None):
+    """Subcircuits of a SPICE file and of the files that it includes, as name: (ports, elements)."""
+    cells = {} if cells is None else cells
+    name = None
+    with open(path) as handle:
+        for line in handle:
+            words = line.split(";")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            key = words[0].lower()
+            if key == ".include":
+                read_subckts(os.path.join(os.path.dirname(path), words[1].strip("'\"")), cells)
+            elif key == ".subckt":
+                name = words[1]
+                cells[name] = (words[2:], [])
+            elif key == ".ends":
+                name = None
+            elif name:
+                cells[name][1].append(words)
+    return cells
+
+
+def schematic_counts(path, cell):
+    """Instances of each MOS on the flattened schematic, keyed as the extraction's fingers."""
+    cells = read_subckts(path)
+    counts = {}
+
+    def flatten(name, nets, prefix):
+        ports, elements = cells[name]
+        local = dict(zip(ports, nets))
+
+        def net(n):
+            return local.get(n, f"{prefix}{n}")
+        for words in elements:
+            if not words[0].lower().startswith("x"):
+                continue
+            pins = [w for w in words[1:] if "=" not in w]
+            params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+            model = pins[-1]
+            if model in MOS:
+                d, g, s_, b = (net(n) for n in pins[:4])
+                d, s_ = min(d, s_), max(d, s_)
+                key = (model, d, g, s_, b, si(params["l"]))
+                counts[key] = counts.get(key, 0) + int(params.get("m", "1"))
+            elif model in cells:
+                flatten(model, [net(n) for n in pins[:-1]], f"{prefix}{words[0]}_")
+    flatten(cell, cells[cell][0], "")
+    return counts
+
+
+def merge(lines, counts=None):
     head, devices, rest = [], OrderedDict(), []
     for line in lines:
         words = line.split()
@@ -64,28 +126,39 @@ def merge(lines):
             rest.append(line)
         else:
             head.append(line)
-    out = list(head)
+    out, instances, used = list(head), 0, set()
     for (model, d, g, s, b, w, l, pre), fingers in devices.items():
         n = len(fingers)
-        mean = {k: sum(si(p[k]) for _, p in fingers) / n for k in SUMMED}
-        out.append(
-            f"{fingers[0][0]} {d} {g} {s} {b} {model} w={w} l={l} m={n} "
-            + " ".join(f"{k}={mean[k]:.6g}" for k in SUMMED)
-            + f" pre_layout={pre}\n")
-    return out + rest, sum(len(f) for f in devices.values()), len(devices)
+        used.add((model, d, g, s, b, si(l)))
+        k = (counts or {}).get((model, d, g, s, b, si(l)), 1)
+        if n % k:
+            raise ValueError(f"{n} fingers of {fingers[0][0]} ({model} {d} {g} {s} {b}) do not split into "
+                             f"the schematic's {k} devices")
+        mean = {key: sum(si(p[key]) for _, p in fingers) / n for key in SUMMED}
+        for index in range(k):
+            name = fingers[0][0] if k == 1 else f"{fingers[0][0]}_{index}"
+            out.append(
+                f"{name} {d} {g} {s} {b} {model} w={w} l={l} m={n // k} "
+                + " ".join(f"{key}={mean[key]:.6g}" for key in SUMMED)
+                + f" pre_layout={pre}\n")
+        instances += k
+    missing = set(counts or {}) - used
+    if missing:
+        raise ValueError(f"schematic devices with no fingers in the extraction: {sorted(missing)}")
+    return out + rest, sum(len(f) for f in devices.values()), instances
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) != 5:
         sys.exit(__doc__)
     with open(argv[1]) as f:
         lines = f.readlines()
     if any(l.startswith("+") for l in lines):
         sys.exit("merge_fingers: continuation lines are not read; none expected from Magic")
-    out, fingers, merged = merge(lines)
+    out, fingers, merged = merge(lines, schematic_counts(argv[3], argv[4]))
     with open(argv[2], "w") as f:
         f.write(f"* generated by tools/merge_fingers.py from {argv[1]}: "
-                f"{fingers} MOS fingers merged into {merged} multiplied devices\n")
+                f"{fingers} MOS fingers merged into {merged} multiplied devices, as many as {argv[4]} has in {argv[3]}\n")
         f.writelines(out)
     print(f"merge_fingers: {fingers} fingers -> {merged} devices")
 
