@@ -483,8 +483,8 @@ def return_stage(labelled):
         vline(cell, "m3", -0.7, net_y - 0.3, net_y + 0.3)
 
     # gate resistors
-    low_p, high_p = resistor(cell, 105, 4.5, 60)
-    low_n, high_n = resistor(cell, 108, 5.5, 60)
+    low_p, high_p = resistor(cell, 105, 44.5, 20)
+    low_n, high_n = resistor(cell, 108, 45.5, 20)
 
     # channel
     names = ["fp1", "vss", "fp2", "fn1", "vdd", "fn2", "fpr", "fpg", "fnr", "fng"]
