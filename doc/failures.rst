@@ -769,9 +769,60 @@ devices against about 140 instances in the schematic, and the extraction
 adds 555 capacitors. A point of the ugf bench, which holds six opamps, took
 about 55 CPU seconds against about 2 on the schematic (the whole bench took
 6 minutes at tt_3v3_27c with two workers on revision e296d8c). The whole sign-off would take well over an hour on eight
-cores. The layout key was taken out of signoff/igf.toml, so CI runs the rows on
-the schematic, and the step stands in ``signoff/pending`` as
-``extracted-rows-in-ci``. A netlist with the parallel fingers merged, given
-to signoff as igf_opamp's own extraction, brings the device count back to the
-schematic's. It is the next step, and its speed is not measured yet.
+cores. The layout key was taken out of signoff/igf.toml for revisions 6ca5bee to
+12d8c1b, so CI ran the rows on the schematic.
 
+tools/merge_fingers.py now merges the parallel fingers of Magic's netlist
+(``make extracted``), and signoff/igf.toml gives the result to signoff as
+igf_opamp's extracted netlist, with its layout key back in place. Merged into
+one device per group of parallel fingers (73 devices), the ugf bench at
+ff_3v6_125c took 73 s on eight workers (``signoff sim signoff/igf.toml ugf
+--corner ff_3v6_125c``, revision e3b09f9) and the whole ``signoff run
+signoff/igf.toml`` 354 s (revision 0364cf7). Merged into as many devices as the schematic has
+(135, section "Mismatch of the merged fingers"; revision 700eaad), the whole run took 657 s
+in its spec group.
+
+
+Mismatch of the merged fingers
+------------------------------
+
+The first merge turned each group of parallel fingers into one instance with
+m = n. Run by ``signoff run signoff/igf.toml`` on revision 0364cf7,
+it read THD under mismatch at -45.8 dBc at tt_3v3_27c (sample 4) against the
+row's -46, and an offset of 9.0 mV at ff_3v6_125c against 7.2 mV on the
+netlist with one device per finger (revision 137996c). The kit draws its mismatch once per
+instance, and its length and width terms (3 nm each) do not shrink with
+area, so one instance for the four instances of a PMOS pair device drew the
+length term of a 0.5 um gate once instead of four times. The merge now makes
+as many instances as the schematic has for each group (135 in all), so that
+mismatch is drawn as often as on the schematic; the fingers within a
+schematic instance share one draw, as the schematic's ng does.
+
+Fifth harmonic at the filter edge under mismatch
+------------------------------------------------
+
+With the fingers merged per schematic device, ``signoff run
+signoff/igf.toml`` on revision 700eaad still read THD under mismatch at -45.5 dBc at tt_3v3_27c
+(sample 2) and -45.9 dBc at ff_3v6_125c (sample 2) against -46. The fifth
+harmonic dominates (-46.5 dBc at tt): 5 MHz is the filter's edge, where
+position B's section lifts the error of its own opamp about five times (the
+error out - inpb of opamp B held 0.55 mV of fifth harmonic at typical
+without mismatch and 0.87 mV in the worst sample, against 4.6 mV of fifth
+harmonic at the output). A DC sweep of the filter read each opamp's static
+error flat within 0.16 mV from 0.5 to 2.8 V, and the hand-over glitches held
+0.03 mV of the fifth harmonic, so the error is dynamic. Three changes were
+run with ``signoff sim signoff/igf.toml thd`` on the extracted opamp:
+
+- The bias current 42% higher (xr1 of igf_bias 27 um long instead of 33):
+  -46.0 dBc at tt_3v3_27c in the worst sample, for 3.16 mA of supply current
+  against 2.23. A higher ft hardly moved the fifth harmonic. Not kept.
+- The common-mode return's gate resistors xrfn and xrfp 20 um long instead
+  of 60 (the return's pole from about 10 to about 30 MHz): -46.6 dBc at
+  tt_3v3_27c and -46.9 at ff_3v6_125c, with the least phase margin at
+  ff_3v6_125c 56.6 degrees instead of 57.4 and the ugf variation 15.1%
+  instead of 14.4%. Kept: the return lagged the pairs' common-mode current at
+  each hand-over.
+- The same resistors 10 um long: -47.0 and -47.2 dBc, but a least phase
+  margin of 55.9 degrees at ff_3v6_125c against the row's 55. Not kept.
+
+The margin of the row stays under 1 dB at tt_3v3_27c and ff_3v6_125c.

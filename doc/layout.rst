@@ -214,14 +214,25 @@ port line, and lvs must catch it. On this revision the run reads:
 Extraction
 ----------
 
-The README's results come from every bench of ``signoff/igf.toml`` run on
-the extracted opamp, and the stages carry no estimated wire loads, since the
-extraction replaces them. CI runs the benches on the schematic for now,
-because the extracted opamp takes the ugf bench past its time-out (Design
-failures, section "Time of the extracted opamp in CI"). The extracted wiring
+Every bench of ``signoff/igf.toml`` runs on the extracted opamp, in CI too,
+and the stages carry no estimated wire loads, since the extraction replaces
+them. Magic's extraction holds one device per finger (672 MOS), which took
+the ugf bench past its time-out (Design failures, section "Time of the
+extracted opamp in CI"). ``make extracted`` therefore runs ``signoff extract
+signoff/opamp.toml igf_opamp`` and hands Magic's netlist to
+tools/merge_fingers.py, which writes build/merged/igf_opamp.spice: the
+parallel fingers of each schematic device become as many multiplied
+instances as the schematic has (135), with the fingers' own w and l and the
+mean of their diffusion areas and perimeters, and every wiring capacitor
+copied. signoff/igf.toml gives that file as igf_opamp's ``extracted`` key,
+and signoff checks that it matches the schematic and holds Magic's
+capacitance before it simulates it. tests/test_merge_fingers.py compares a
+merged device with its fingers in ngspice (drain current and drain
+capacitance agree within 1e-5). The extracted wiring
 is larger than the estimates that the schematics carried before the layout. The capacitance of
-each net below is the sum of its capacitors in the extracted netlist of the
-run above, coupling included.
+each net below is the sum of its capacitors in Magic's netlist of the
+revision that shortened xrfn and xrfp (build/extracted/igf_opamp.spice from
+``make extracted``), coupling included.
 
 .. list-table::
    :header-rows: 1
@@ -234,7 +245,7 @@ run above, coupling included.
      - 185, 234
    * - fp1, fp2
      - 20, 20
-     - 164, 221
+     - 164, 223
    * - gp, gn
      - 20, 20
      - 108, 77
@@ -246,7 +257,7 @@ run above, coupling included.
      - 161, 134
    * - vrn, vrp of xin
      - 5, 5
-     - 153, 139
+     - 153, 138
    * - inp, inn
      - none
      - 93, 311

@@ -46,47 +46,43 @@ poles do.
 
 Every block is a hand-written SPICE subcircuit, and each device carries the
 reason for its size. The opamp is drawn (the Layout document, and
-layout/igf_opamp.py), and the results below come from the opamp extracted
-from that layout, while CI still runs the rows on the schematic. The bias
-block, the filter's passives and the top level are not drawn yet, and their
-schematics carry estimated wire loads (cparasitic).
+layout/igf_opamp.py), and every row, in CI too, runs on the opamp extracted
+from that layout: `make extracted` takes Magic's netlist from `signoff
+extract` and merges its parallel fingers into the schematic's devices
+(tools/merge_fingers.py), and signoff/igf.toml gives that netlist to signoff
+as igf_opamp's own extraction. The bias block, the filter's passives and the
+top level are not drawn yet, and their schematics carry estimated wire loads
+(cparasitic).
 
 ## Results
 
-The figures below come from the extracted opamp: a run of `bash .ci/run` on
-a clean clone of revision 137996c, whose signoff/igf.toml then gave igf_opamp
-its layout key, read from each bench's run folder. Both opamps are simulated
-from the netlist extracted from the drawn opamp (capacitance only), and the
-bias block and the filter's passives from their schematics with estimated
-wire loads. That run did not finish the ugf bench within its 60 minutes, so
-its ugf figures cover the common-mode range only from 0.2 V to the point
-given, and the verdict of that run was not reached. CI now runs the rows on
-the schematic (the pending row extracted-rows-in-ci). No figure comes from the
-model, which does not exist yet. "A" and "B" are the two opamps' filter
-positions. Rows marked open stand in `signoff/pending` with their reason.
+The figures below come from `signoff run signoff/igf.toml` on a clean clone
+of revision 453a998, read from build/signoff/igf/spec/values.csv. Both
+opamps are simulated from the netlist extracted from the drawn opamp
+(capacitance only, fingers merged), and the bias block and the filter's
+passives from their schematics with estimated wire loads; signoff's own
+table calls every row "on the schematic", because igf_bias has no layout. No
+figure comes from the model, which does not exist yet. "A" and "B" are the
+two opamps' filter positions. Rows marked open stand in `signoff/pending`
+with their reason.
 
 | Row | Limit | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c | Status |
 |---|---|---|---|---|---|
-| ugf variation, A / B, from 0.2 V to the point given | at most 25% | 7.6 / 7.4% to 2.33 V | 9.2 / 7.3% to 2.13 V | 14.3 / 13.7% to 2.13 V | partial run |
-| phase margin, least of A, B and B unloaded, same part | at least 55 deg | 62.9 | 65.8 | 57.4 | partial run |
+| ugf variation over 0.2 V to vdd-0.2 V, A / B | at most 25% | 11.4 / 11.5% | 10.4 / 9.2% | 14.6 / 15.1% | met |
+| phase margin, least of A, B and B unloaded | at least 55 deg | 62.1 | 65.0 | 56.6 | met |
 | -3 dB edge | 3.8 to 6.5 MHz | 4.83 | 4.04 | 5.82 | met |
 | supply rejection at 1 MHz | at least 34 dB | 50.8 | 50.3 | 51.3 | met |
-| supply rejection at 10 MHz (stretch) | at least 20 dB | 42.1 | 42.1 | 41.2 | met |
-| THD, 1 MHz, 2 Vpp | at most -46 dBc | -49.6 | -52.8 | -49.3 | met |
+| supply rejection at 10 MHz (stretch) | at least 20 dB | 41.7 | 41.7 | 41.0 | met |
+| THD, 1 MHz, 2 Vpp | at most -46 dBc | -51.1 | -53.1 | -50.4 | met |
 | output noise, 1 kHz to 5 MHz | at most 250 uVrms | 93.2 | 91.8 | 92.2 | met |
-| output offset, \|mean\| + 3 sigma, 30 seeds | at most 20 mV | 7.1 | 6.9 | 7.2 | met |
+| output offset, \|mean\| + 3 sigma, 30 seeds | at most 20 mV | 6.5 | 6.0 | 7.1 | met |
 | supply current, typical | at most 5 mA | 2.23 | | | met |
 | start-up after a 1 us or 100 us ramp | at most 10 us | 0 | 0 | 0 | met |
-| passband gain at 1 MHz, whole filter from power-up | -0.3 to 0.3 dB | -0.05 | -0.07 | -0.03 | met |
-| 20 MHz rejection, whole filter from power-up | at least 30 dB | 48.1 | 54.1 | 41.6 | met |
+| passband gain at 1 MHz, whole filter from power-up | -0.3 to 0.3 dB | -0.05 | | | met |
+| 20 MHz rejection, whole filter from power-up | at least 30 dB | 48.2 | 54.2 | 41.6 | met |
 | model edge against transistors | within 5% | | | | open, no model yet |
 
-Over the whole range 0.2 V to vdd-0.2 V, the ugf bench on the extracted
-opamp of revision e251078, with Cc at 1.14 pF (`signoff sim signoff/igf.toml
-ugf --corner CORNER`), read a ugf variation of 10.7, 9.2 and 14.4% at worst
-and a least phase margin of 59.8, 62.8 and 54.4 deg at tt_3v3_27c,
-ss_3v0_m40c and ff_3v6_125c. The 54.4 deg at ff led to the present Cc of
-1.21 pF (Design failures, section "Phase margin of the extracted opamp").
+The ugf variation's stretch aim of 12% is missed at ff_3v6_125c (15.1%).
 
 Rows of the project's own, from the same run:
 
@@ -96,15 +92,8 @@ Rows of the project's own, from the same run:
 | largest gate voltage, two-tone run | at most 3.3 V | 2.22 | 2.00 | 2.51 | met |
 | largest gate voltage, input stepped to each rail | at most 3.3 V | 3.42 | 3.12 | 3.68 | open |
 | supply current after a dip to 2.0 V over before | at most 1.05 | 1.00 | 1.00 | 1.00 | met |
-| THD under mismatch, worst of 5 seeds | at most -46 dBc | -47.1 | -51.6 | -47.1 | met |
-| change of inp's capacitance over 0.2 V to vdd-0.2 V, opamp B | at most 75 fF | 68.2 | 66.5 | 71.1 | met |
-
-On the schematic of this revision's cells, CI (`bash .ci/run` on a clean
-clone of revision 6ca5bee) reads every row met but vgs_max_clip (3.43, 3.13
-and 3.70 V) and model_edge (no model yet), with the ugf variation at 6.2, 7.4 and 11.9% at worst, the least
-phase margin at 68.1, 70.4 and 64.6 deg and the supply rejection at 1 MHz at
-65.0, 65.1 and 63.5 dB. The opamp's stages carry no wire loads in that
-schematic, so these figures are kinder than the extracted ones above.
+| THD under mismatch, worst of 5 seeds | at most -46 dBc | -46.6 | -50.6 | -46.9 | met |
+| change of inp's capacitance over 0.2 V to vdd-0.2 V, opamp B | at most 75 fF | 68.1 | 66.4 | 71.1 | met |
 
 A start-up time of 0 means that the reference and both followers had settled
 before vdd reached 90% of its final value. An "open" row means that the
@@ -113,13 +102,13 @@ verdict is SIGNOFF OPEN, not PASS.
 Budgets inside the opamp, from the make targets below on the schematic of
 revision e296d8c. Its cells differ from this revision's in the keeper xrkn
 (0.5/2 um there, 1.5/6 um here), in Cc (1.14 pF there, 1.21 pF here) and in
-the stages' estimated wire loads, which the drawn opamp replaces. The least
-ft is the extracted opamp's, from the run above, over the part of the range
-that it finished.
+the stages' estimated wire loads, which the drawn opamp replaces, and in the
+common-mode return's gate resistors (60 um there, 20 um here). The least ft
+is the extracted opamp's, from the run above, over the whole range.
 
 | Budget | Aim | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c | Status |
 |---|---|---|---|---|---|
-| least ft, A / B, extracted, over the part run | 60 MHz at tt, 50 at ss | 74.5 / 61.9 MHz | 66.4 / 56.2 MHz | 81.4 / 65.8 MHz | met over the part run |
+| least ft, A / B, extracted | 60 MHz at tt, 50 at ss | 74.5 / 61.9 MHz | 66.3 / 56.4 MHz | 81.5 / 65.8 MHz | met |
 | ft variation over vdd/2 ± 1 V, A / B (`make gm UGF=...`) | at most 7% | 6.2 / 6.3% | 7.4 / 7.6% | 8.4 / 5.9% | open |
 | spread of the lone-pair plateaus and the middle in ft, A / B | at most 3% | 2.6 / 4.1% | 3.3 / 5.1% | 3.8 / 3.1% | open |
 | ft droop at 0.2 V from a rail, A / B | at most 5% | 1.8 / 1.4% | 0.4 / 0.0% | 7.3 / 7.0% | open |
@@ -159,6 +148,7 @@ Other targets:
 | `make crossings` | the shortest bench of each block at the crossings of the specification's ranges, through benches/study/crossings.toml, outside CI; the Crossings document records the figures |
 | `make psrr-opamp` | one opamp's input-referred supply rejection in position B, with the Cc split swept, at the three corners |
 | `make build` | the opamp's layout in build/gds/igf_opamp.gds, and the generated includes that the benches need (nodesets, the gate-voltage probe), which name the opamp's inner nets as its extraction does (xin_csn for xin.csn) while signoff/igf.toml gives igf_opamp a layout |
+| `make extracted` | Magic's netlist of the drawn opamp from `signoff extract signoff/opamp.toml igf_opamp`, its fingers merged by tools/merge_fingers.py into build/merged/igf_opamp.spice, which signoff/igf.toml simulates; `make check`, `make sim` and `make crossings` run it first |
 | `make klayout-lvs` | the PDK's KLayout LVS deck on the drawn opamp against its netlists; prints the deck's outcome and fails unless the netlists match |
 | `make layout-png` | redraws doc/igf_opamp.png from the layout; the Layout document describes the drawing and its checks |
 
