@@ -8,6 +8,7 @@ import pytest
 from synth import ROOT
 
 sys.path.insert(0, os.path.join(ROOT, "tools"))
+import merge_fingers  # noqa: E402
 import offset_sys  # noqa: E402
 
 NODESET = re.compile(r"^\.nodeset v\(([^)]+)\)=\{(\S+)\}$")
@@ -17,18 +18,10 @@ FILTER_DECKS = ["offset.sp", "thd.sp", "bias_check.inc"]
 def subcircuits():
     cells = {}
     for path in glob.glob(os.path.join(ROOT, "cells", "*.spice")):
-        name = None
-        with open(path) as handle:
-            for line in handle:
-                words = line.split(";")[0].split()
-                if not words or words[0].startswith("*"):
-                    continue
-                if words[0].lower() == ".subckt":
-                    name = words[1]
-                    cells[name] = {"nodes": set(words[2:]), "instances": {}}
-                elif words[0].lower() == ".ends":
-                    name = None
-                elif name and words[0].lower().startswith("x"):
+        for name, (ports, elements) in merge_fingers.read_subckts(path).items():
+            cells[name] = {"nodes": set(ports), "instances": {}}
+            for words in elements:
+                if words[0].lower().startswith("x"):
                     pins = [word for word in words[1:] if "=" not in word]
                     cells[name]["nodes"].update(pins[:-1])
                     cells[name]["instances"][words[0]] = pins[-1]
