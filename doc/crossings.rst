@@ -62,12 +62,11 @@ outside ``signoff/``, so CI does not run it:
 Figures
 -------
 
-From ``IGF_JOBS=1 make crossings`` on the schematic of the cells of revision
-2cf42ee, before the keepers of the common-mode return and before the opamp
-was drawn (25 minutes 27 seconds of wall time, sharing the machine with other
-runs), verdict ``SIGNOFF PASS crossings``. It has not been run on the
-drawn opamp. A and
-B are the two filter positions; the phase margin is the least of A, B and B
+From ``make crossings`` on a clean clone of revision 453a998, with both
+opamps simulated from the extracted opamp (fingers merged, ``make
+extracted``) and the bias block from its schematic (10 minutes 5 seconds of
+wall time on eight cores), verdict ``SIGNOFF PASS crossings``. A and B are
+the two filter positions; the phase margin is the least of A, B and B
 unloaded.
 
 .. list-table::
@@ -81,45 +80,50 @@ unloaded.
      - edge, 3.8 to 6.5 MHz
      - gate voltage on the ramps, at most 3.3 V
    * - sf_3v3_27c
-     - 8.2 / 5.8
-     - 64.3
+     - 8.1 / 8.5
+     - 61.3
      - 0
-     - 4.95
+     - 4.83
      - 2.25
    * - fs_3v3_27c
-     - 8.3 / 9.0
-     - 63.6
+     - 15.0 / 14.7
+     - 62.9
      - 0
-     - 4.95
+     - 4.83
      - 2.20
    * - ss_3v0_125c
-     - 20.7 / 19.6
-     - 64.1
+     - 15.6 / 16.3
+     - 58.0
      - 0
-     - 4.80
+     - 4.69
      - 2.02
    * - ff_3v0_m40c
-     - 9.1 / 10.2
-     - 60.7
+     - 12.7 / 11.8
+     - 60.8
      - 0
-     - 5.00
+     - 4.88
      - 2.00
    * - tt_wcs_3v3_27c
-     - 6.3 / 7.3
-     - 67.5
+     - 12.1 / 11.7
+     - 66.3
      - 0
-     - 4.10
+     - 4.01
      - 2.25
    * - tt_bcs_3v3_27c
-     - 6.7 / 6.1
-     - 60.2
+     - 10.7 / 11.4
+     - 57.7
      - 0
-     - 6.10
+     - 5.94
      - 2.20
 
 Every row is met at every crossing, so no crossing stands in
-``signoff/pending``. ss_3v0_125c reads 20.7% of ugf variation, within the
-row's 25% but above the input stage's own aim of 13% on the schematic, which
-the locked corners meet (Input stage, section Unity-gain frequency). The
-per-point ft of that run was not split by cause. tt_bcs_3v3_27c gives the
-least phase margin, 60.2 deg.
+``signoff/pending``. tt_bcs_3v3_27c gives the least phase margin, 57.7 deg,
+and ss_3v0_125c the largest ugf variation, 16.3%, within the row's 25% but
+above the input stage's own aim of 13%. The per-point ft of that run was not
+split by cause.
+
+The earlier run, ``IGF_JOBS=1 make crossings`` on the schematic of revision
+2cf42ee (before the keepers of the common-mode return, before the opamp was
+drawn, and with the stages' estimated wire loads), read the same verdict,
+with the ugf variation at most 20.7% (ss_3v0_125c) and the least phase margin
+60.2 deg (tt_bcs_3v3_27c).

@@ -103,11 +103,12 @@ Budgets inside the opamp, from the make targets below on the schematic of
 revision e296d8c. Its cells differ from this revision's in the keeper xrkn
 (0.5/2 um there, 1.5/6 um here), in Cc (1.14 pF there, 1.21 pF here) and in
 the stages' estimated wire loads, which the drawn opamp replaces, and in the
-common-mode return's gate resistors (60 um there, 20 um here). The least ft
-is the extracted opamp's, from the run above, over the whole range.
+common-mode return's gate resistors (60 um there, 20 um here). The two rows
+marked extracted come from the run above, over the whole range.
 
 | Budget | Aim | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c | Status |
 |---|---|---|---|---|---|
+| ft variation over 0.2 V to vdd-0.2 V, A / B, extracted | at most 13% | 11.4 / 11.5% | 10.4 / 9.2% | 14.6 / 15.1% | open |
 | least ft, A / B, extracted | 60 MHz at tt, 50 at ss | 74.5 / 61.9 MHz | 66.3 / 56.4 MHz | 81.5 / 65.8 MHz | met |
 | ft variation over vdd/2 ± 1 V, A / B (`make gm UGF=...`) | at most 7% | 6.2 / 6.3% | 7.4 / 7.6% | 8.4 / 5.9% | open |
 | spread of the lone-pair plateaus and the middle in ft, A / B | at most 3% | 2.6 / 4.1% | 3.3 / 5.1% | 3.8 / 3.1% | open |
