@@ -151,7 +151,11 @@ The first cut missed the ugf row at ff_3v6_125c, the offset, THD under
 mismatch and the gate voltage in clipping. The plan's design review traced
 these to the input stage in its findings 13 to 19, listed below with their
 fixes as built. The
-figures are on the schematic, from the runs named in each row.
+figures are on the schematic, from the runs named in each row. Since revision
+453a998 every row runs on the extracted opamp in CI too; the README's results
+give those figures, and the Design failures document the changes that the
+extraction needed (sections "Phase margin of the extracted opamp" and "Fifth
+harmonic at the filter edge under mismatch").
 
 .. list-table::
    :header-rows: 1
