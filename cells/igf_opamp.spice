@@ -32,7 +32,7 @@ xrpo2 fp2 fpg vss vss sg13_hv_nmos w=96u l=3u ng=12 ; 1:1 to one diode half, fro
 * differential signal at each hand-over, which raised ft by 7% there and cost phase margin.
 * A pole near 10 MHz (60 um) let the return lag the fifth harmonic of a 1 MHz signal, which
 * position B's filter section lifts about five times at its 5 MHz edge: THD under mismatch
-* read -45.5 dBc; 20 um moves the pole to about 30 MHz for -46.6 dBc and 1 degree of margin.
+* read -45.5 dBc; 20 um moves the pole to about 30 MHz: -46.6 dBc, for 0.8 degree of phase margin.
 xrfn fnr fng vss rppd w=2u l=20u b=0 ; about 2.7 kohm, with the gates of xrno1 and xrno2 a pole near 30 MHz
 xrfp fpr fpg vss rppd w=2u l=20u b=0 ; about 2.7 kohm, with the gates of xrpo1 and xrpo2
 .ends

@@ -805,11 +805,12 @@ With the fingers merged per schematic device, ``signoff run
 signoff/igf.toml`` on revision 700eaad still read THD under mismatch at -45.5 dBc at tt_3v3_27c
 (sample 2) and -45.9 dBc at ff_3v6_125c (sample 2) against -46. The fifth
 harmonic dominates (-46.5 dBc at tt): 5 MHz is the filter's edge, where
-position B's section lifts the error of its own opamp about five times (the
-error out - inpb of opamp B held 0.55 mV of fifth harmonic at typical
-without mismatch and 0.87 mV in the worst sample, against 4.6 mV of fifth
-harmonic at the output). A DC sweep of the filter read each opamp's static
-error flat within 0.16 mV from 0.5 to 2.8 V, and the hand-over glitches held
+position B's section lifts the error of its own opamp about five times. In
+the thd decks of revision 0364cf7 at tt_3v3_27c, rerun with the inner nodes
+saved, the error out - inpb of opamp B held 0.55 mV of fifth harmonic
+without mismatch and 0.87 mV in sample 4, against 4.6 mV of fifth harmonic
+at the output; a DC sweep of the same deck read each opamp's static error
+flat within 0.16 mV from 0.5 to 2.8 V, and the hand-over glitches held
 0.03 mV of the fifth harmonic, so the error is dynamic. Three changes were
 run with ``signoff sim signoff/igf.toml thd`` on the extracted opamp:
 
