@@ -26,7 +26,7 @@ build/gds/igf_opamp.gds: layout/igf_opamp.py
 # of build, since a planted layout fault must reach signoff's lvs rather than stop the build
 extracted: build/merged/igf_opamp.spice
 
-build/merged/igf_opamp.spice: build/gds/igf_opamp.gds tools/merge_fingers.py cells/igf_opamp.spice $(CELLS)
+build/merged/igf_opamp.spice: build/gds/igf_opamp.gds tools/merge_fingers.py $(CELLS)
 	signoff extract signoff/opamp.toml igf_opamp
 	@mkdir -p $(@D)
 	$(PYTHON) tools/merge_fingers.py build/extracted/igf_opamp.spice $@ cells/igf_opamp.spice igf_opamp

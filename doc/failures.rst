@@ -792,8 +792,10 @@ it read THD under mismatch at -45.8 dBc at tt_3v3_27c (sample 4) against the
 row's -46, and an offset of 9.0 mV at ff_3v6_125c against 7.2 mV on the
 netlist with one device per finger (revision 137996c). The kit draws its mismatch once per
 instance, and its length and width terms (3 nm each) do not shrink with
-area, so one instance for the four instances of a PMOS pair device drew the
-length term of a 0.5 um gate once instead of four times. The merge now makes
+area, so one instance for the four instances of a PMOS pair device draws the
+length term of a 0.5 um gate once instead of four times; that is the cause
+read from the kit's model files, and the runs were not split by device to
+show it. The merge now makes
 as many instances as the schematic has for each group (135 in all), so that
 mismatch is drawn as often as on the schematic; the fingers within a
 schematic instance share one draw, as the schematic's ng does.
@@ -816,13 +818,15 @@ run with ``signoff sim signoff/igf.toml thd`` on the extracted opamp:
 
 - The bias current 42% higher (xr1 of igf_bias 27 um long instead of 33):
   -46.0 dBc at tt_3v3_27c in the worst sample, for 3.16 mA of supply current
-  against 2.23. A higher ft hardly moved the fifth harmonic. Not kept.
+  against 2.23. Without mismatch the fifth harmonic moved from -50.3 to
+  -50.0 dBc; ft was not measured in that run. Not kept.
 - The common-mode return's gate resistors xrfn and xrfp 20 um long instead
   of 60 (the return's pole from about 10 to about 30 MHz): -46.6 dBc at
   tt_3v3_27c and -46.9 at ff_3v6_125c, with the least phase margin at
   ff_3v6_125c 56.6 degrees instead of 57.4 and the ugf variation 15.1%
-  instead of 14.4%. Kept: the return lagged the pairs' common-mode current at
-  each hand-over.
+  instead of 14.4%. Kept. The gain points to the return lagging the pairs'
+  common-mode current at each hand-over; that lag was not measured on its
+  own.
 - The same resistors 10 um long: -47.0 and -47.2 dBc, but a least phase
   margin of 55.9 degrees at ff_3v6_125c against the row's 55. Not kept.
 

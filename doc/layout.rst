@@ -225,8 +225,8 @@ parallel fingers of each schematic device become as many multiplied
 instances as the schematic has (135), with the fingers' own w and l and the
 mean of their diffusion areas and perimeters, and every wiring capacitor
 copied. signoff/igf.toml gives that file as igf_opamp's ``extracted`` key,
-and signoff checks that it matches the schematic and holds Magic's
-capacitance before it simulates it. tests/test_merge_fingers.py compares a
+and signoff compares it with the schematic before it simulates it (a
+resistor length changed in the merged netlist alone was refused). tests/test_merge_fingers.py compares a
 merged device with its fingers in ngspice (drain current and drain
 capacitance agree within 1e-5). The extracted wiring
 is larger than the estimates that the schematics carried before the layout. The capacitance of

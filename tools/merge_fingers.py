@@ -20,8 +20,8 @@ junction capacitances are linear in area and perimeter, so the merged devices
 have the fingers' currents and capacitances. The kit draws mismatch once per
 instance, with a length and width term of 3 nm that does not shrink with
 area; k instances draw it as often as the schematic does, where one instance
-for all n fingers would draw it once and make a four-instance pair's offset
-worse than the schematic's. Parallel fingers with no device in the schematic
+for all n fingers draws it once (Design failures, section "Mismatch of the
+merged fingers"). Parallel fingers with no device in the schematic
 (shorted dummies) become one instance. ng = n with the summed areas is not
 the same device: PSP counts the gate-edge perimeter of a multi-finger device
 differently from n single fingers (1.8% more drain capacitance on three
@@ -37,7 +37,6 @@ signoff's extraction names it.
 import os
 import re
 import sys
-from collections import OrderedDict
 
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 SUMMED = ("as", "ad", "ps", "pd")
@@ -104,7 +103,7 @@ def schematic_counts(path, cell):
 
 
 def merge(lines, counts=None):
-    head, devices, rest = [], OrderedDict(), []
+    head, devices, rest = [], {}, []
     for line in lines:
         words = line.split()
         if words and words[0][0] in "Xx" and len(words) > 5 and words[5] in MOS:
@@ -120,9 +119,7 @@ def merge(lines, counts=None):
                 params["ps"], params["pd"] = params["pd"], params["ps"]
             key = (model, d, g, s, b, params["w"], params["l"], params.get("pre_layout", "0"))
             devices.setdefault(key, []).append((name, params))
-        elif line.startswith(".ends"):
-            rest.append(line)
-        elif devices or rest:
+        elif devices:
             rest.append(line)
         else:
             head.append(line)
