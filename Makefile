@@ -10,7 +10,11 @@ CORNER ?= tt_3v3_27c
 
 all: build
 
-build: build/ugf/nodeset.inc build/vgs/probe.inc build/nodesets.inc build/gds/igf_opamp.gds
+build: build/ugf/nodeset.inc build/vgs/probe.inc build/nodesets.inc build/gds/igf_opamp.gds build/model/igf_opamp.osdi
+
+build/model/igf_opamp.osdi: model/igf_opamp.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # the benches name inner nets as the netlist that signoff simulates does, extracted where a cell is drawn
 DRAWN := signoff/igf.toml tools/kit.py
