@@ -831,3 +831,25 @@ run with ``signoff sim signoff/igf.toml thd`` on the extracted opamp:
   margin of 55.9 degrees at ff_3v6_125c against the row's 55. Not kept.
 
 The margin of the row stays under 1 dB at tt_3v3_27c and ff_3v6_125c.
+
+Model edge 3.7% high without the input capacitance
+--------------------------------------------------
+
+The first model had no capacitance at inp. In one AC run at tt_3v3_27c of
+the filter on the extracted opamp and on the model side by side, with ft,
+a0, fp2 and rout taken by hand from an open-loop run of the same netlist,
+the model's edge read 3.7% above the transistors'. inp's capacitance adds to
+C2 of each section, and C2B is only 2.38 pF. With 150 fF at inp the error
+was -0.96%. The model now carries cin, read from the follower's inp
+admittance at 1 MHz (124 fF at typical), and the model bench reads -0.16%.
+
+Model extraction without an operating point at ss_3v0_m40c
+----------------------------------------------------------
+
+The first model bench ran all nine common-mode points in one ngspice run,
+each point's operating point starting from the one before through alter.
+At ss_3v0_m40c Newton, gmin and source stepping all failed at one point, and
+the follower's DC sweep to the lower rail failed at 0.2 V. Each point now runs
+as its own process with the nodesets of a DC sweep along the common mode, as
+the ugf bench does, and the follower's distance from each rail comes from a
+slow transient ramp in place of the DC sweep.
