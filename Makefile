@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 CELLS := $(wildcard cells/igf_*.spice)
 CORNER ?= tt_3v3_27c
 
-.PHONY: all build extracted klayout-lvs layout-png gmid gm psrr-opamp offset-sys offset-shares nodesets crossings sim test signoff check clean
+.PHONY: all build extracted klayout-lvs layout-png gmid gm psrr-opamp offset-sys offset-shares nodesets crossings sim test signoff check clean datasheet schematic-values
 
 all: build
 
@@ -84,6 +84,31 @@ sim: build extracted
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# the datasheet's generated parts, from a full sign-off run, the schematic runs and the model's records
+RUN ?= build/signoff/igf
+SCHEMATIC ?= build/datasheet/schematic
+RECORDS ?= build/records/tt_3v3_27c/thd_amplitude.csv
+
+datasheet: build/gds/igf_opamp.gds
+	$(PYTHON) tools/datasheet.py write --run $(RUN) --schematic $(SCHEMATIC) --records $(RECORDS) \
+		--gds build/gds/igf_opamp.gds --layout-python $(LAYOUT_PYTHON) --out doc/datasheet
+
+# every row's bench at each of its corners with all cells on their schematics, outside CI (hours);
+# a run whose row misses its limit still leaves its values, so the loop goes on and the check at
+# the end fails on any value that is missing
+schematic-values: build
+	rm -rf $(SCHEMATIC)
+	@mkdir -p $(SCHEMATIC)
+	git describe --always --dirty > $(SCHEMATIC)/revision
+	$(PYTHON) tools/datasheet.py plan > $(SCHEMATIC)/plan
+	while read bench corner samples; do \
+		echo "schematic-values: $$bench at $$corner"; \
+		IGF_JOBS=2 signoff sim signoff/igf.toml $$bench --corner $$corner --schematic -j 2 \
+			$$(test $$samples -gt 0 && echo --samples $$samples) --out $(SCHEMATIC)/$$bench.$$corner \
+			< /dev/null > $(SCHEMATIC)/$$bench.$$corner.log 2>&1 || tail -n 3 $(SCHEMATIC)/$$bench.$$corner.log; \
+	done < $(SCHEMATIC)/plan
+	$(PYTHON) tools/datasheet.py check-schematic $(SCHEMATIC)
 
 signoff: build extracted
 	signoff run signoff/opamp.toml

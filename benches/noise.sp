@@ -14,6 +14,9 @@ cload out 0 5p
 .control
 set num_threads=1
 noise v(out) vin dec 40 1k 5meg
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt noise1.onoise_spectrum
 setplot noise2
 let noise_uvrms = onoise_total * 1e6
 echo "noise_uvrms = $&noise_uvrms"

@@ -17,5 +17,8 @@ ac dec 50 100k 20meg
 let rejection = -db(v(out))
 meas ac psrr_1mhz_db find rejection at=1e6
 meas ac psrr_10mhz_db find rejection at=10e6
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt v(out)
 .endc
 .end
