@@ -94,20 +94,28 @@ datasheet: build/gds/igf_opamp.gds
 	$(PYTHON) tools/datasheet.py write --run $(RUN) --schematic $(SCHEMATIC) --records $(RECORDS) \
 		--gds build/gds/igf_opamp.gds --layout-python $(LAYOUT_PYTHON) --out doc/datasheet
 
-# every row's bench at each of its corners with all cells on their schematics, outside CI (hours);
-# a run whose row misses its limit still leaves its values, so the loop goes on and the check at
-# the end fails on any value that is missing
-schematic-values: build
+# every row's bench at each of its corners with all cells on their schematics, outside CI (hours).
+# The benches' includes name the opamp's inner nets as its extraction does while igf.toml gives
+# it a layout, so the runs work in a clone of HEAD whose igf.toml gives none, built afresh.
+# A run whose row misses its limit still leaves its values, so the loop goes on, and the check
+# at the end fails on any value that is missing.
+# SCHEMATIC_BENCHES="ac psrr" runs those benches alone, and the check then fails on the rest
+SCHEMATIC_TREE = $(SCHEMATIC)/tree
+
+schematic-values:
 	rm -rf $(SCHEMATIC)
-	@mkdir -p $(SCHEMATIC)
-	git describe --always --dirty > $(SCHEMATIC)/revision
-	$(PYTHON) tools/datasheet.py plan > $(SCHEMATIC)/plan
-	while read bench corner samples; do \
+	git clone -q . $(SCHEMATIC_TREE)
+	git -C $(SCHEMATIC_TREE) rev-parse --short HEAD > $(SCHEMATIC)/revision
+	$(PYTHON) tools/datasheet.py without-layouts $(SCHEMATIC_TREE)/signoff/igf.toml
+	$(MAKE) -C $(SCHEMATIC_TREE) build
+	$(PYTHON) tools/datasheet.py plan $(SCHEMATIC_BENCHES) > $(SCHEMATIC)/plan
+	cd $(SCHEMATIC_TREE) && while read bench corner samples; do \
 		echo "schematic-values: $$bench at $$corner"; \
 		IGF_JOBS=2 signoff sim signoff/igf.toml $$bench --corner $$corner --schematic -j 2 \
-			$$(test $$samples -gt 0 && echo --samples $$samples) --out $(SCHEMATIC)/$$bench.$$corner \
-			< /dev/null > $(SCHEMATIC)/$$bench.$$corner.log 2>&1 || tail -n 3 $(SCHEMATIC)/$$bench.$$corner.log; \
-	done < $(SCHEMATIC)/plan
+			$$(test $$samples -gt 0 && echo --samples $$samples) --out $(abspath $(SCHEMATIC))/$$bench.$$corner \
+			< /dev/null > $(abspath $(SCHEMATIC))/$$bench.$$corner.log 2>&1 \
+			|| tail -n 3 $(abspath $(SCHEMATIC))/$$bench.$$corner.log; \
+	done < $(abspath $(SCHEMATIC))/plan
 	$(PYTHON) tools/datasheet.py check-schematic $(SCHEMATIC)
 
 signoff: build extracted

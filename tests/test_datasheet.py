@@ -123,3 +123,22 @@ def test_make_datasheet_without_a_run_fails(tmp_path):
     assert result.returncode == 1
     assert "error:" in result.stderr and "report.json" in result.stderr
     assert not (tmp_path / "out").exists()
+
+
+def test_configuration_without_layouts(tmp_path):
+    path = tmp_path / "igf.toml"
+    path.write_text(open(os.path.join(ROOT, "signoff", "igf.toml")).read())
+    datasheet.without_layouts(str(path))
+    plain = datasheet.load_toml(str(path))
+    original = datasheet.load_toml(os.path.join(ROOT, "signoff", "igf.toml"))
+    assert "cell" in original and "cell" not in plain
+    original.pop("cell")
+    assert plain == original
+
+
+def test_the_opamp_netlist_of_a_run_folder(tmp_path):
+    (tmp_path / "cells.spice").write_text("* The cells of bench ac\n* igf_opamp, extracted by the project\n"
+                                          "* igf_opamp\n.subckt igf_opamp vdd vss nbias pbias inp inn out\n.ends\n")
+    datasheet.check_netlist(str(tmp_path), True)
+    with pytest.raises(DatasheetError, match="schematic"):
+        datasheet.check_netlist(str(tmp_path), False)
