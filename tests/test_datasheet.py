@@ -142,3 +142,11 @@ def test_the_opamp_netlist_of_a_run_folder(tmp_path):
     datasheet.check_netlist(str(tmp_path), True)
     with pytest.raises(DatasheetError, match="schematic"):
         datasheet.check_netlist(str(tmp_path), False)
+
+
+def test_a_record_older_than_its_sources_fails(tmp_path):
+    path = tmp_path / "thd_amplitude.csv"
+    path.write_text("amplitude_vpp,thd_db\n0.5,-80\n2.0,-52.1\n")
+    os.utime(path, (0, 0))
+    with pytest.raises(DatasheetError):
+        datasheet.newer_than_sources(str(path), datasheet.RECORDS_INPUTS)

@@ -32,9 +32,9 @@ UGF_STEP = 0.025
 # rows that the model bench also gives on the model opamp: row, printed figure
 MODEL_FIGURES = {"edge": "edge_model_mhz"}
 
-# the records' inputs: a record older than their last commit is stale
-RECORDS_INPUTS = ["model", "benches/model_run.py", "benches/model_extract.sp", "benches/model_filter.sp",
-                  "tools/model_records.py", "benches/records", "cells", "layout", "measure", "signoff"]
+# what a run reads beyond the files that signoff hashes: a run older than their last commit is stale
+RUN_INPUTS = ["benches", "cells", "layout", "measure", "model", "signoff", "tools", ":!tools/datasheet.py"]
+RECORDS_INPUTS = ["benches", "cells", "layout", "measure", "model", "signoff", "tools/kit.py", "tools/model_records.py"]
 
 
 class DatasheetError(Exception):
@@ -297,7 +297,7 @@ def run_revision(run, root=ROOT):
     local = git("status", "--porcelain", "--", *inputs, root=root)
     if local:
         raise DatasheetError(f"{run} read files with changes not committed:\n{local}")
-    return git("rev-parse", "--short", "HEAD", root=root), verdict
+    return newer_than_sources(path, RUN_INPUTS, root), verdict
 
 
 def stamped_revision(folder):
@@ -311,13 +311,14 @@ def stamped_revision(folder):
     return words[0]
 
 
-def records_revision(path, root=ROOT):
-    local = git("status", "--porcelain", "--", *RECORDS_INPUTS, root=root)
+def newer_than_sources(path, sources, root=ROOT):
+    """HEAD, if the file was made after the last commit to its sources and none has local changes"""
+    local = git("status", "--porcelain", "--", *sources, root=root)
     if local:
-        raise DatasheetError(f"the records' inputs have changes not committed:\n{local}")
-    changed = int(git("log", "-1", "--format=%ct", "--", *RECORDS_INPUTS, root=root) or 0)
+        raise DatasheetError(f"the sources of {path} have changes not committed:\n{local}")
+    changed = int(git("log", "-1", "--format=%ct", "--", *sources, root=root) or 0)
     if os.path.getmtime(path) < changed:
-        raise DatasheetError(f"{path} is older than the last commit to its inputs; run make records again")
+        raise DatasheetError(f"{path} is older than the last commit to its sources; make it again")
     return git("rev-parse", "--short", "HEAD", root=root)
 
 
@@ -587,7 +588,7 @@ def write(args):
                           f"``signoff run {CONFIG}`` at revision {revision}", model_values(args.run, spec)))
 
     records = read_records(args.records)
-    records_name = f"``make records`` at revision {records_revision(args.records)}"
+    records_name = f"``make records`` at revision {newer_than_sources(args.records, RECORDS_INPUTS)}"
     size = layout_size(args.layout_python, args.gds)
 
     # everything is made in a scratch folder first, so a failure leaves the old datasheet whole
