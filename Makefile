@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 CELLS := $(wildcard cells/igf_*.spice)
 CORNER ?= tt_3v3_27c
 
-.PHONY: all build extracted klayout-lvs layout-png gmid gm psrr-opamp offset-sys offset-shares nodesets crossings sim test signoff check clean datasheet schematic-values
+.PHONY: all build extracted klayout-lvs layout-png gmid gm psrr-opamp offset-sys offset-shares nodesets crossings records sim test signoff check clean datasheet schematic-values
 
 all: build
 
@@ -81,6 +81,11 @@ sim: build extracted
 	signoff sim signoff/igf.toml ac --corner $(CORNER)
 	signoff sim signoff/igf.toml job --corner $(CORNER)
 	$(PYTHON) tools/plot_response.py build/signoff/igf.sim.ac/spec/ac/$(CORNER) build/signoff/igf.sim.job/spec/job/$(CORNER) build/sim/response.png
+
+# long transients on the opamp model at one corner, outside CI: the model bench writes the card first
+records: build extracted
+	IGF_JOBS=$${IGF_JOBS:-2} signoff sim signoff/igf.toml model --corner $(CORNER)
+	$(PYTHON) tools/model_records.py $(CORNER) build/signoff/igf.sim.model/spec/model/$(CORNER) build/records/$(CORNER) --png doc/model_thd.png
 
 test:
 	$(PYTHON) -m pytest -q tests
