@@ -24,8 +24,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out in
-* 9 us settle, then 1000 periods of 1 MHz; the step limit is a hundredth of 20 MHz
-tran 0.5n 1.009m 9u 0.5n
+* the measured 1000 periods of 1 MHz follow 9 us of settling, and the record starts 1 us
+* earlier so that they lie wholly inside it; the step limit is a hundredth of 20 MHz
+tran 0.5n 1.009m 8u 0.5n
 wrdata twotone.txt v(out) v(in)
 .endc
 .end
