@@ -18,7 +18,7 @@ rload out mid 10k
 cload out 0 5p
 
 * the run starts from the operating point, and 5 us let the filter settle before the
-* measured periods; the step limit is a hundredth of the fifth harmonic's period
+* measured periods. The step limit is a hundredth of the fifth harmonic's period
 .csparam tstop={5u + periods/frequency}
 .csparam tmax={0.002/frequency}
 

@@ -25,7 +25,7 @@ set wr_singlescale
 set wr_vecnames
 save out in
 * the measured 1000 periods of 1 MHz follow 9 us of settling, and the record starts 1 us
-* earlier so that they lie wholly inside it; the step limit is a hundredth of 20 MHz
+* earlier so that they lie wholly inside it. The step limit is a hundredth of 20 MHz
 tran 0.5n 1.009m 8u 0.5n
 wrdata twotone.txt v(out) v(in)
 .endc
