@@ -16,10 +16,10 @@ cfb olinn oldrive 1
 vdrive oldrive 0 dc 0 ac 0
 iout 0 olout dc 0 ac 0
 
-* follower with the filter's load, driven from 50 ohm
-* then a 1 V step up and down, and slow ramps to each rail
-vin source 0 dc {vdd/2} ac 0 pwl(0 {vdd/2} 20n {vdd/2} 21n {vdd/2-0.5} 150n {vdd/2-0.5} 151n {vdd/2+0.5}
-+ 280n {vdd/2+0.5} 281n {vdd/2-0.5} 410n {vdd/2-0.5} 600n {vdd} 800n {vdd} 1u 0 1.2u 0)
+* follower with the filter's load, its input at the point's common mode through 50 ohm,
+* then at mid-supply a 1 V step up and down, and slow ramps to each rail
+vin source cm dc 0 ac 0 pwl(0 0 20n 0 21n -0.5 150n -0.5 151n 0.5 280n 0.5 281n -0.5 410n -0.5
++ 600n {vdd/2} 800n {vdd/2} 1u {-vdd/2} 1.2u {-vdd/2})
 rsource source fin 50
 xfo vdd 0 nbias pbias fin fout fout igf_opamp
 rload fout mid 10k
@@ -62,6 +62,15 @@ let cm = 0 * frequency + cmv
 let gain = -v(olout) / v(olinn)
 wrdata open_loop_{$point}.txt cm gain
 alter vdrive ac = 0
+
+* inp admittance of the follower
+setplot const
+alter vin ac = 1
+ac dec 20 100k 10meg
+let yin = (v(source) - v(fin)) / 50 / v(fin)
+wrdata input_admittance_{$point}.txt yin
+alter vin ac = 0
+
 if $point = $mid
   * open-loop output impedance
   setplot const
@@ -70,14 +79,6 @@ if $point = $mid
   let zout = v(olout)
   wrdata output_impedance.txt zout
   alter iout ac = 0
-
-  * inp admittance of the follower
-  setplot const
-  alter vin ac = 1
-  ac dec 20 100k 10meg
-  let yin = (v(source) - v(fin)) / 50 / v(fin)
-  wrdata input_admittance.txt yin
-  alter vin ac = 0
 
   * steps and rails
   setplot const

@@ -18,7 +18,7 @@ OSDI = os.path.join(ROOT, "build", "model", "igf_opamp.osdi")
 EXTRACT = os.path.join(ROOT, "benches", "model_extract.sp")
 FILTER = os.path.join(ROOT, "benches", "model_filter.sp")
 LPF = os.path.join(ROOT, "cells", "igf_lpf.spice")
-POINTS = 9
+POINTS = 17
 MARGIN = 0.2
 EDGE = 5e6
 
@@ -70,6 +70,8 @@ def parameters(folder, supply, output):
         table = read_wrdata(os.path.join(folder, f"open_loop_{point}.txt"))
         fit = opamp_model.open_loop(table.scale, table["gain"])
         values[f"ft{point}"] = fit["ft"]
+        table = read_wrdata(os.path.join(folder, f"input_admittance_{point}.txt"))
+        values[f"cin{point}"] = opamp_model.input_capacitance(table.scale, table["yin"], 1e6)
         if point == POINTS // 2:
             values["a0"] = fit["a0"]
             values["fp2"] = fit["fp2"]
@@ -77,8 +79,6 @@ def parameters(folder, supply, output):
 
     table = read_wrdata(os.path.join(folder, "output_impedance.txt"))
     values.update(opamp_model.output_impedance(table.scale, table["zout"], EDGE, crossing))
-    table = read_wrdata(os.path.join(folder, "input_admittance.txt"))
-    values["cin"] = opamp_model.input_capacitance(table.scale, table["yin"], 1e6)
     values.update(opamp_model.headroom(printed(output, "out_low"), printed(output, "out_high"), supply))
     step = read_wrdata(os.path.join(folder, "step.txt"), min_rows=100)
     values["slew_rate"] = opamp_model.slew_rate(step.scale, step["out"], supply / 2 - 0.5, supply / 2 + 0.5, 150e-9, 280e-9)
@@ -107,7 +107,7 @@ def extract(folder, environment, header, netlist, supply):
             sys.exit(f"error: the sweep has no operating point at {grid[point]:.4f} V")
         nodesets = [f".nodeset v({node})={value:.6g}" for node, value in sorted(points[nearest].items())]
         settings = [f"set point = {point}", f"set mid = {POINTS // 2}",
-                    f"let cmv = {grid[point]:.6g}", f"let supply = {supply:.6g}"]
+                    f"let cmv = {grid[point]:.6g}"]
         return "\n".join([f"* model extraction point {point}, written by benches/model_run.py"]
                          + prologue + nodesets + control[:1] + settings + control[1:]) + "\n"
 
@@ -150,10 +150,11 @@ def main():
     except MeasureError as error:
         sys.exit(f"error: {error}")
 
-    print(f"ft_mid_mhz = {values['ft4'] / 1e6:.4g}")
+    middle = POINTS // 2
+    print(f"ft_mid_mhz = {values[f'ft{middle}'] / 1e6:.4g}")
     print(f"fp2_mhz = {values['fp2'] / 1e6:.4g}")
     print(f"rout_ohm = {values['rout']:.4g}")
-    print(f"cin_ff = {values['cin'] * 1e15:.4g}")
+    print(f"cin_mid_ff = {values[f'cin{middle}'] * 1e15:.4g}")
     print(f"edge_transistors_mhz = {transistors / 1e6:.5g}")
     print(f"edge_model_mhz = {model / 1e6:.5g}")
     print(f"edge_err_pct = {(model / transistors - 1) * 100:.4g}")

@@ -853,3 +853,42 @@ the follower's DC sweep to the lower rail failed at 0.2 V. Each point now runs
 as its own process with the nodesets of a DC sweep along the common mode, as
 the ugf bench does, and the follower's distance from each rail comes from a
 slow transient ramp in place of the DC sweep.
+
+Model THD 14 dB better than the transistors'
+--------------------------------------------
+
+The model with ft at nine common modes and one inp capacitance read -65.0 dBc
+of THD at 1 MHz and 2 Vpp at tt_3v3_27c (``make records``), against -51.1 dBc
+on the extracted opamp (thd row, harmonic 5 at -52.0 dBc). Single THD runs of
+the model filter at tt_3v3_27c split the cause. They used an experimental
+117-point model whose ft table took the shape of position A in one ugf bench
+run of the extracted opamp, scaled to the open loop's ft at mid-supply, and
+whose capacitance table came from one inp_cap bench run (the fewer-point
+tables are samples of the same data):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Model
+     - THD
+     - harmonic 5
+   * - ft and inp capacitance flat
+     - -108.8 dBc
+     - -174.2 dBc
+   * - ft at 117 points, capacitance flat
+     - -65.0 dBc
+     - -78.5 dBc
+   * - ft flat, capacitance at 117 points
+     - -49.5 dBc
+     - -51.7 dBc
+   * - ft flat, capacitance at 9, 17 and 33 points
+     - -52.2, -50.2 and -49.7 dBc
+     - -58.2, -52.6 and -52.0 dBc
+
+inp's capacitance peaks by about 64 fF where the pairs hand over, and it
+adds to C2 of each section. The model now carries the capacitance as a table
+of 17 points over the voltage at inp, beside ft at the same 17 points, both
+from the model bench. The same THD run with a card from ``signoff sim
+signoff/igf.toml model --corner tt_3v3_27c`` reads -50.7 dBc, harmonic 5 at
+-53.3 dBc.

@@ -26,7 +26,7 @@ taken from vss:
        vlin = slew_rate·cc / gm, so that the largest current slews cc at
        slew_rate
    * - ft over common mode
-     - linear between ft0 to ft8 at nine points evenly spaced from margin to
+     - linear between ft0 to ft16 at 17 points evenly spaced from margin to
        vdd - margin, held flat beyond them
    * - dominant pole
      - node x: cc·dV(x)/dt = i1 - (gm / a0)·(V(x) - vdd/2)
@@ -39,7 +39,8 @@ taken from vss:
    * - output
      - V(out) = vo - rout·i - lout·di/dt, for the current i into the load
    * - input
-     - cin from inp to vss
+     - cin(V(inp)) from inp to vss, linear between cin0 to cin16 at the same
+       points, as i = cin·dV(inp)/dt
    * - supply
      - iq from vdd to vss
 
@@ -63,8 +64,8 @@ on its schematic).
 
    * - Parameter
      - Set from
-   * - ft0 to ft8
-     - open loop with no load (DC feedback through 1 GH, AC into inn) at nine
+   * - ft0 to ft16
+     - open loop with no load (DC feedback through 1 GH, AC into inn) at 17
        common modes from 0.2 V to vdd - 0.2 V: the unity crossing, corrected
        for the second pole so that the model crosses unity where the opamp
        does
@@ -77,8 +78,9 @@ on its schematic).
      - open-loop output impedance at mid-supply, inputs held: its real part at
        5 MHz, and its imaginary part at the unity crossing taken as an
        inductance
-   * - cin
-     - admittance of inp of a follower loaded by 10 kohm and 5 pF, at 1 MHz
+   * - cin0 to cin16
+     - admittance of inp of a follower loaded by 10 kohm and 5 pF, at 1 MHz,
+       with its input at each of the 17 common modes
    * - head_high, head_low
      - the same follower driven slowly to each rail in a transient, output
        distance from that rail
@@ -95,9 +97,12 @@ and a copy of it with both opamps replaced by the model, side by side in one
 AC run from the same 50 ohm source and the same output load, and prints the
 model's -3 dB edge against the transistors' as edge_err_pct.
 
-What the model leaves out: supply rejection, noise, offset, the change of
-inp's capacitance with common mode, and the output current's path through
-the supply.
+inp's capacitance peaks near 1.0 V and 2.2 V at typical, where the input
+pairs hand over (124 fF at mid-supply, 188 fF at the peaks), and a 2 Vpp
+signal about mid-supply crosses both peaks twice a period. That change is the
+filter's main source of distortion, so the model carries it as a table.
+What the model leaves out: supply rejection, noise, offset, and the output
+current's path through the supply.
 
 Agreement
 ---------

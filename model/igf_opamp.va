@@ -6,7 +6,7 @@ module igf_opamp(vdd, vss, nbias, pbias, inp, inn, out);
     electrical vdd, vss, nbias, pbias, inp, inn, out;
     electrical x, y, w;
 
-    // unity-gain frequency of the open loop with no load, at nine common modes evenly
+    // unity-gain frequency of the open loop with no load, at 17 common modes evenly
     // spaced from margin to vdd-margin (model bench, open loop at each point)
     parameter real ft0 = 80e6 from (0:inf);
     parameter real ft1 = 80e6 from (0:inf);
@@ -17,6 +17,14 @@ module igf_opamp(vdd, vss, nbias, pbias, inp, inn, out);
     parameter real ft6 = 80e6 from (0:inf);
     parameter real ft7 = 80e6 from (0:inf);
     parameter real ft8 = 80e6 from (0:inf);
+    parameter real ft9 = 80e6 from (0:inf);
+    parameter real ft10 = 80e6 from (0:inf);
+    parameter real ft11 = 80e6 from (0:inf);
+    parameter real ft12 = 80e6 from (0:inf);
+    parameter real ft13 = 80e6 from (0:inf);
+    parameter real ft14 = 80e6 from (0:inf);
+    parameter real ft15 = 80e6 from (0:inf);
+    parameter real ft16 = 80e6 from (0:inf);
     parameter real margin = 0.2 from (0:inf);
 
     // dc gain, from the open-loop gain at 1 kHz, mid-supply
@@ -30,8 +38,24 @@ module igf_opamp(vdd, vss, nbias, pbias, inp, inn, out);
     parameter real rout = 100 from (0:inf);
     parameter real lout = 0 from [0:inf);
 
-    // capacitance at inp in the follower position, mid-supply, read at 1 MHz
-    parameter real cin = 0 from [0:inf);
+    // capacitance at inp in the follower position, read at 1 MHz, at the same points
+    parameter real cin0 = 120e-15 from [0:inf);
+    parameter real cin1 = 120e-15 from [0:inf);
+    parameter real cin2 = 120e-15 from [0:inf);
+    parameter real cin3 = 120e-15 from [0:inf);
+    parameter real cin4 = 120e-15 from [0:inf);
+    parameter real cin5 = 120e-15 from [0:inf);
+    parameter real cin6 = 120e-15 from [0:inf);
+    parameter real cin7 = 120e-15 from [0:inf);
+    parameter real cin8 = 120e-15 from [0:inf);
+    parameter real cin9 = 120e-15 from [0:inf);
+    parameter real cin10 = 120e-15 from [0:inf);
+    parameter real cin11 = 120e-15 from [0:inf);
+    parameter real cin12 = 120e-15 from [0:inf);
+    parameter real cin13 = 120e-15 from [0:inf);
+    parameter real cin14 = 120e-15 from [0:inf);
+    parameter real cin15 = 120e-15 from [0:inf);
+    parameter real cin16 = 120e-15 from [0:inf);
 
     // follower's distance from each rail with 10 kohm to vdd/2, input driven to that rail
     parameter real head_high = 0.1 from (0:inf);
@@ -49,7 +73,14 @@ module igf_opamp(vdd, vss, nbias, pbias, inp, inn, out);
     // fixed: the integrator's capacitance only scales gm
     parameter real cc = 1e-12 from (0:inf);
 
-    real vsup, vcm, pos, ft, gm, vlin, vhigh, vlow, vx, vy, vo;
+    real vsup, vcm, vin, pos, frac, ft, cin, gm, vlin, vhigh, vlow, vx, vy, vo;
+    integer index;
+
+    analog function real between;
+        input low, high, frac;
+        real low, high, frac;
+        between = low + (high - low) * frac;
+    endfunction
 
     analog function real softplus;
         input v, k;
@@ -66,25 +97,52 @@ module igf_opamp(vdd, vss, nbias, pbias, inp, inn, out);
         vsup = V(vdd, vss);
         vcm = (V(inp, vss) + V(inn, vss)) / 2;
 
-        // ft over common mode, linear between the table's points
-        pos = 8 * (vcm - margin) / (vsup - 2 * margin);
-        pos = min(max(pos, 0), 8);
-        if (pos < 1)
-            ft = ft0 + (ft1 - ft0) * pos;
-        else if (pos < 2)
-            ft = ft1 + (ft2 - ft1) * (pos - 1);
-        else if (pos < 3)
-            ft = ft2 + (ft3 - ft2) * (pos - 2);
-        else if (pos < 4)
-            ft = ft3 + (ft4 - ft3) * (pos - 3);
-        else if (pos < 5)
-            ft = ft4 + (ft5 - ft4) * (pos - 4);
-        else if (pos < 6)
-            ft = ft5 + (ft6 - ft5) * (pos - 5);
-        else if (pos < 7)
-            ft = ft6 + (ft7 - ft6) * (pos - 6);
-        else
-            ft = ft7 + (ft8 - ft7) * (pos - 7);
+        // ft over common mode, linear between the table's points and flat beyond them
+        pos = min(max(16 * (vcm - margin) / (vsup - 2 * margin), 0), 16);
+        index = min(floor(pos), 15);
+        frac = pos - index;
+        case (index)
+            0: ft = between(ft0, ft1, frac);
+            1: ft = between(ft1, ft2, frac);
+            2: ft = between(ft2, ft3, frac);
+            3: ft = between(ft3, ft4, frac);
+            4: ft = between(ft4, ft5, frac);
+            5: ft = between(ft5, ft6, frac);
+            6: ft = between(ft6, ft7, frac);
+            7: ft = between(ft7, ft8, frac);
+            8: ft = between(ft8, ft9, frac);
+            9: ft = between(ft9, ft10, frac);
+            10: ft = between(ft10, ft11, frac);
+            11: ft = between(ft11, ft12, frac);
+            12: ft = between(ft12, ft13, frac);
+            13: ft = between(ft13, ft14, frac);
+            14: ft = between(ft14, ft15, frac);
+            default: ft = between(ft15, ft16, frac);
+        endcase
+
+        // inp capacitance over the voltage at inp, the same way
+        vin = V(inp, vss);
+        pos = min(max(16 * (vin - margin) / (vsup - 2 * margin), 0), 16);
+        index = min(floor(pos), 15);
+        frac = pos - index;
+        case (index)
+            0: cin = between(cin0, cin1, frac);
+            1: cin = between(cin1, cin2, frac);
+            2: cin = between(cin2, cin3, frac);
+            3: cin = between(cin3, cin4, frac);
+            4: cin = between(cin4, cin5, frac);
+            5: cin = between(cin5, cin6, frac);
+            6: cin = between(cin6, cin7, frac);
+            7: cin = between(cin7, cin8, frac);
+            8: cin = between(cin8, cin9, frac);
+            9: cin = between(cin9, cin10, frac);
+            10: cin = between(cin10, cin11, frac);
+            11: cin = between(cin11, cin12, frac);
+            12: cin = between(cin12, cin13, frac);
+            13: cin = between(cin13, cin14, frac);
+            14: cin = between(cin14, cin15, frac);
+            default: cin = between(cin15, cin16, frac);
+        endcase
 
         // input stage: gm sets ft on cc, and its largest current sets the slew rate
         gm = `M_TWO_PI * ft * cc;
@@ -109,7 +167,7 @@ module igf_opamp(vdd, vss, nbias, pbias, inp, inn, out);
         // load current returns through vss, and vdd carries the quiescent current alone
         V(w, vss) <+ vo;
         V(out, w) <+ rout * I(out, w) + lout * ddt(I(out, w));
-        I(inp, vss) <+ cin * ddt(V(inp, vss));
+        I(inp, vss) <+ cin * ddt(vin);
         I(vdd, vss) <+ iq;
     end
 endmodule

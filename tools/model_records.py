@@ -19,7 +19,6 @@ DECKS = os.path.join(ROOT, "benches", "records")
 OSDI = os.path.join(ROOT, "build", "model", "igf_opamp.osdi")
 CARD = "model_lpf.inc"
 WORKERS = 2
-TIMEOUT = 1800
 
 # distortion sweeps
 THD_PERIODS = 4
@@ -76,11 +75,8 @@ def simulate(folder, deck, text, data, card):
         handle.write(text)
     log = os.path.join(folder, deck.replace(".sp", ".log"))
     with open(log, "w") as handle:
-        try:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise MeasureError(f"{folder}: ngspice ran past {TIMEOUT} s") from None
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, stdout=handle,
+                                stderr=subprocess.STDOUT)
     with open(log) as handle:
         output = handle.read()
     failure = re.search(r"^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*)$", output, re.M | re.I)
