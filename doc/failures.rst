@@ -892,3 +892,14 @@ of 17 points over the voltage at inp, beside ft at the same 17 points, both
 from the model bench. The same THD run with a card from ``signoff sim
 signoff/igf.toml model --corner tt_3v3_27c`` reads -50.7 dBc, harmonic 5 at
 -53.3 dBc.
+
+Model transient stopped by its input capacitance
+------------------------------------------------
+
+The first model with a capacitance table wrote inp's current as
+cin(V(inp))·ddt(V(inp)). OpenVAF turns that product into an implicit
+equation, and the step record of ``make records`` at tt_3v3_27c stopped at
+38 ps with a time step too small on that equation. The model now writes the
+current as ddt of the charge, the integral of the table segment by segment,
+and the same step deck runs through. The THD run of the entry above reads
+-50.7 dBc either way.

@@ -39,13 +39,15 @@ taken from vss:
    * - output
      - V(out) = vo - rout·i - lout·di/dt, for the current i into the load
    * - input
-     - cin(V(inp)) from inp to vss, linear between cin0 to cin16 at the same
-       points, as i = cin·dV(inp)/dt
+     - charge on inp, the integral of cin(V(inp)) from the table's first
+       point, with cin linear between cin0 to cin16 at the same points and
+       flat beyond them
    * - supply
      - iq from vdd to vss
 
 The integrator is held by a steep exponential current 0.3 V beyond each
-output limit, so that it does not wind up while the output clips. cc only
+output limit, so that it does not wind up while the output clips. The tables'
+points follow vdd, so a moving supply also moves charge on inp. cc only
 scales gm and is fixed at 1 pF. The load current returns through vss, so the
 supply pin carries iq alone.
 

@@ -73,13 +73,22 @@ module igf_opamp(vdd, vss, nbias, pbias, inp, inn, out);
     // fixed: the integrator's capacitance only scales gm
     parameter real cc = 1e-12 from (0:inf);
 
-    real vsup, vcm, vin, pos, frac, ft, cin, gm, vlin, vhigh, vlow, vx, vy, vo;
+    real vsup, vcm, vin, width, qin, pos, frac, ft, gm, vlin, vhigh, vlow, vx, vy, vo;
     integer index;
 
     analog function real between;
         input low, high, frac;
         real low, high, frac;
         between = low + (high - low) * frac;
+    endfunction
+
+    analog function real segment;
+        input v, width, low, high;
+        real v, width, low, high, u;
+        begin
+            u = min(max(v, 0), width);
+            segment = low * u + (high - low) * u * u / (2 * width);
+        end
     endfunction
 
     analog function real softplus;
@@ -120,29 +129,26 @@ module igf_opamp(vdd, vss, nbias, pbias, inp, inn, out);
             default: ft = between(ft15, ft16, frac);
         endcase
 
-        // inp capacitance over the voltage at inp, the same way
+        // charge on inp, the integral of its capacitance table, flat beyond the table
         vin = V(inp, vss);
-        pos = min(max(16 * (vin - margin) / (vsup - 2 * margin), 0), 16);
-        index = min(floor(pos), 15);
-        frac = pos - index;
-        case (index)
-            0: cin = between(cin0, cin1, frac);
-            1: cin = between(cin1, cin2, frac);
-            2: cin = between(cin2, cin3, frac);
-            3: cin = between(cin3, cin4, frac);
-            4: cin = between(cin4, cin5, frac);
-            5: cin = between(cin5, cin6, frac);
-            6: cin = between(cin6, cin7, frac);
-            7: cin = between(cin7, cin8, frac);
-            8: cin = between(cin8, cin9, frac);
-            9: cin = between(cin9, cin10, frac);
-            10: cin = between(cin10, cin11, frac);
-            11: cin = between(cin11, cin12, frac);
-            12: cin = between(cin12, cin13, frac);
-            13: cin = between(cin13, cin14, frac);
-            14: cin = between(cin14, cin15, frac);
-            default: cin = between(cin15, cin16, frac);
-        endcase
+        width = (vsup - 2 * margin) / 16;
+        qin = cin0 * min(vin - margin, 0) + cin16 * max(vin - vsup + margin, 0)
+            + segment(vin - margin - 0 * width, width, cin0, cin1)
+            + segment(vin - margin - 1 * width, width, cin1, cin2)
+            + segment(vin - margin - 2 * width, width, cin2, cin3)
+            + segment(vin - margin - 3 * width, width, cin3, cin4)
+            + segment(vin - margin - 4 * width, width, cin4, cin5)
+            + segment(vin - margin - 5 * width, width, cin5, cin6)
+            + segment(vin - margin - 6 * width, width, cin6, cin7)
+            + segment(vin - margin - 7 * width, width, cin7, cin8)
+            + segment(vin - margin - 8 * width, width, cin8, cin9)
+            + segment(vin - margin - 9 * width, width, cin9, cin10)
+            + segment(vin - margin - 10 * width, width, cin10, cin11)
+            + segment(vin - margin - 11 * width, width, cin11, cin12)
+            + segment(vin - margin - 12 * width, width, cin12, cin13)
+            + segment(vin - margin - 13 * width, width, cin13, cin14)
+            + segment(vin - margin - 14 * width, width, cin14, cin15)
+            + segment(vin - margin - 15 * width, width, cin15, cin16);
 
         // input stage: gm sets ft on cc, and its largest current sets the slew rate
         gm = `M_TWO_PI * ft * cc;
@@ -167,7 +173,7 @@ module igf_opamp(vdd, vss, nbias, pbias, inp, inn, out);
         // load current returns through vss, and vdd carries the quiescent current alone
         V(w, vss) <+ vo;
         V(out, w) <+ rout * I(out, w) + lout * ddt(I(out, w));
-        I(inp, vss) <+ cin * ddt(vin);
+        I(inp, vss) <+ ddt(qin);
         I(vdd, vss) <+ iq;
     end
 endmodule

@@ -54,6 +54,14 @@ as igf_opamp's own extraction. The bias block, the filter's passives and the
 top level are not drawn yet, and their schematics carry estimated wire loads
 (cparasitic).
 
+model/igf_opamp.va is a Verilog-A behavioural model of igf_opamp, compiled by
+OpenVAF in `make build`. Its parameters (ft and inp's capacitance at 17
+common modes, dc gain, second pole, output impedance, headroom to each rail,
+slew rate, supply current) come from runs on the transistors at the corner
+where it is used, through the model bench. The Behavioural model document
+gives its equations, and the datasheet (doc/datasheet.rst) collects every row
+on the extracted opamp, on the schematic and on the model.
+
 ## Results
 
 The figures below come from `signoff run signoff/igf.toml` on a clean clone
@@ -152,6 +160,9 @@ Other targets:
 | `make extracted` | Magic's netlist of the drawn opamp from `signoff extract signoff/opamp.toml igf_opamp`, its fingers merged by tools/merge_fingers.py into build/merged/igf_opamp.spice, which signoff/igf.toml simulates; `make check`, `make sim` and `make crossings` run it first |
 | `make klayout-lvs` | the PDK's KLayout LVS deck on the drawn opamp against its netlists; prints the deck's outcome and fails unless the netlists match |
 | `make layout-png` | redraws doc/igf_opamp.png from the layout; the Layout document describes the drawing and its checks |
+| `make records` | long records on the behavioural model at `CORNER` (THD against amplitude and frequency, a step, a 1 ms two-tone spectrum), after the model bench at that corner, in build/records; the Model records document holds the figures |
+| `make schematic-values` | every row's bench at each corner with every block on its schematic, in a clone of HEAD whose configuration gives the opamp no layout, into build/datasheet/schematic (about an hour) |
+| `make datasheet` | the datasheet's generated tables and curves in doc/datasheet/, from a whole `signoff run` (`RUN`), the schematic values and the model records at typical |
 
 ## Planted faults
 
@@ -162,11 +173,12 @@ project, and the row or check named must then fail.
 |---|---|---|
 | start-up injector wired to nbias instead of pbias | tests/faults/startup_injector_node.patch | startup (1000 us at tt) |
 | the via from the output stage up to the out port line left out of the layout script, so out opens | tests/faults/layout_out_via.patch (in signoff/opamp.toml, rebuilt by `make build`) | lvs of the drawn opamp |
+| the model's gm taken as ft·cc with ft in hertz, so its unity-gain frequency is 2·pi too low | tests/faults/model_gm_in_hertz.patch (rebuilt by `make build extracted`) | model_edge |
 
 ## Tools
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice with the kit's
-OSDI models, KLayout's Python module ($PYTHON_EXE) for the layout script and
+OSDI models, OpenVAF for the behavioural model, KLayout's Python module ($PYTHON_EXE) for the layout script and
 the PDK's KLayout LVS deck, Python 3 with numpy, scipy, pytest and matplotlib
 (installed from PyPI by `.ci/run`), and the sign-off command `signoff`, which
 runs KLayout, Magic and netgen itself. The sign-off is
@@ -184,5 +196,10 @@ stands in `signoff/pending`, each row with its reason.
 - doc/layout.rst: the drawn opamp, its matching, its checks and its extraction.
 - doc/crossings.rst: the crossings of the specification's ranges, their
   figures and the command that made them.
+- doc/datasheet.rst: the datasheet, with every row on each netlist and the
+  main curves.
+- doc/model.rst: the behavioural model, its parameters and its agreement
+  with the transistors.
+- doc/model_records.rst: the long records on the model.
 - measure/README.md: the measurement code and the data files that the benches
   write.
