@@ -116,7 +116,7 @@ merged into the schematic's devices), while the bias block and the passives
 are their schematics with estimated wire loads. In the schematic column every
 block is its schematic. The model column replaces both opamps with the
 Verilog-A behavioural model, whose parameters are extracted from the extracted
-opamp at the same corner, and applies to the filter edge only. Stretch rows
+opamp at the same corner, and applies to the filter edge and to THD. Stretch rows
 gate nothing.
 
 .. include:: datasheet/rows.rst

@@ -150,3 +150,23 @@ def test_a_record_older_than_its_sources_fails(tmp_path):
     os.utime(path, (0, 0))
     with pytest.raises(DatasheetError):
         datasheet.newer_than_sources(str(path), datasheet.RECORDS_INPUTS)
+
+
+def test_model_column_from_the_model_bench_and_the_records(spec, tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "newer_than_sources", lambda path, sources, root=ROOT: "abc1234")
+    run = tmp_path / "run"
+    records = tmp_path / "records"
+    figures = {"tt_3v3_27c": (4.83, -50.7), "ss_3v0_m40c": (4.04, -47.5), "ff_3v6_125c": (5.82, -49.9)}
+    for corner, (edge, thd) in figures.items():
+        folder = run / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"edge_err_pct = -0.1\nedge_model_mhz = {edge}\n")
+        folder = records / corner
+        folder.mkdir(parents=True)
+        (folder / "figures.txt").write_text(f"command = make records CORNER={corner}\nthd_2vpp_1mhz_db = {thd}\n")
+    values = datasheet.model_values(str(run), str(records), spec)
+    assert values["edge"]["ss_3v0_m40c"] == [4.04]
+    assert datasheet.summary(row(spec, "thd"), values["thd"], "model") == (-50.7, -50.7, -47.5)
+    (records / "ff_3v6_125c" / "figures.txt").unlink()
+    with pytest.raises(DatasheetError):
+        datasheet.model_values(str(run), str(records), spec)

@@ -32,6 +32,9 @@ UGF_STEP = 0.025
 # rows that the model bench also gives on the model opamp: row, printed figure
 MODEL_FIGURES = {"edge": "edge_model_mhz"}
 
+# rows that the model's records give at each corner: row, figure in figures.txt
+RECORD_FIGURES = {"thd": "thd_2vpp_1mhz_db"}
+
 # what a run reads beyond the files that signoff hashes: a run older than their last commit is stale
 RUN_INPUTS = ["benches", "cells", "layout", "measure", "model", "signoff", "tools", ":!tools/datasheet.py"]
 RECORDS_INPUTS = ["benches", "cells", "layout", "measure", "model", "signoff", "tools/kit.py", "tools/model_records.py"]
@@ -376,12 +379,21 @@ def schematic_values(folder, spec):
     return values
 
 
-def model_values(run, spec):
+def model_values(run, records, spec):
+    """the model bench's figures from the run, and the records' from each corner's folder beside records"""
     values = {}
     for row in spec.rows:
         if row.name in MODEL_FIGURES:
             values[row.name] = {corner: [printed(os.path.join(bench_folder(run, "model", corner), "command.log"),
                                                  MODEL_FIGURES[row.name])] for corner in row.corners}
+        if row.name in RECORD_FIGURES:
+            values[row.name] = {}
+            for corner in row.corners:
+                path = os.path.join(records, corner, "figures.txt")
+                if not os.path.isfile(path):
+                    raise DatasheetError(f"{path}: missing (make records CORNER={corner} writes it)")
+                newer_than_sources(path, RECORDS_INPUTS)
+                values[row.name][corner] = [printed(path, RECORD_FIGURES[row.name])]
     return values
 
 
@@ -584,11 +596,12 @@ def write(args):
         print(f"datasheet: {args.schematic} is missing, so the schematic column reads 'not run' "
               "(make schematic-values makes it)")
         sources.append(Source("Schematic", "not run", None))
-    sources.append(Source("Model", f"the model bench (edge_model_mhz) of the same "
-                          f"``signoff run {CONFIG}`` at revision {revision}", model_values(args.run, spec)))
-
     records = read_records(args.records)
     records_name = f"``make records`` at revision {newer_than_sources(args.records, RECORDS_INPUTS)}"
+    everywhere = os.path.dirname(os.path.dirname(os.path.abspath(args.records)))
+    sources.append(Source("Model", f"the model bench (edge_model_mhz) of the same ``signoff run {CONFIG}`` "
+                          f"at revision {revision} for the edge, and {records_name} at each corner for THD",
+                          model_values(args.run, everywhere, spec)))
     size = layout_size(args.layout_python, args.gds)
 
     # everything is made in a scratch folder first, so a failure leaves the old datasheet whole
