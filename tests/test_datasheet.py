@@ -170,3 +170,15 @@ def test_model_column_from_the_model_bench_and_the_records(spec, tmp_path, monke
     (records / "ff_3v6_125c" / "figures.txt").unlink()
     with pytest.raises(DatasheetError):
         datasheet.model_values(str(run), str(records), spec)
+
+
+def test_revision_written_beside_a_record(tmp_path):
+    record = tmp_path / "thd_amplitude.csv"
+    record.write_text("amplitude_vpp,thd_db\n1,-60\n2,-50\n")
+    with pytest.raises(DatasheetError):
+        datasheet.recorded_revision(str(record))
+    (tmp_path / "figures.txt").write_text("command = make records CORNER=tt_3v3_27c\nrevision = 6dc79a2\n")
+    assert datasheet.recorded_revision(str(record)) == "6dc79a2"
+    (tmp_path / "figures.txt").write_text("revision = 6dc79a2\nrevision = 1a08a81\n")
+    with pytest.raises(DatasheetError):
+        datasheet.recorded_revision(str(record))

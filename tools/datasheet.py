@@ -379,6 +379,18 @@ def schematic_values(folder, spec):
     return values
 
 
+def recorded_revision(records):
+    """the revision that tools/model_records.py wrote beside a record"""
+    path = os.path.join(os.path.dirname(os.path.abspath(records)), "figures.txt")
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: missing (make records writes it)")
+    with open(path) as handle:
+        found = re.findall(r"^revision = (\S+)\s*$", handle.read(), re.M)
+    if len(found) != 1:
+        raise DatasheetError(f"{path}: {len(found)} lines 'revision = ...', one expected")
+    return found[0]
+
+
 def model_values(run, records, spec):
     """the model bench's figures from the run, and the records' from each corner's folder beside records"""
     values = {}
@@ -597,7 +609,8 @@ def write(args):
               "(make schematic-values makes it)")
         sources.append(Source("Schematic", "not run", None))
     records = read_records(args.records)
-    records_name = f"``make records`` at revision {newer_than_sources(args.records, RECORDS_INPUTS)}"
+    newer_than_sources(args.records, RECORDS_INPUTS)
+    records_name = f"``make records`` at revision {recorded_revision(args.records)}"
     everywhere = os.path.dirname(os.path.dirname(os.path.abspath(args.records)))
     sources.append(Source("Model", f"the model bench (edge_model_mhz) of the same ``signoff run {CONFIG}`` "
                           f"at revision {revision} for the edge, and {records_name} at each corner for THD",
