@@ -109,8 +109,9 @@ current's path through the supply.
 Agreement
 ---------
 
-`signoff sim signoff/igf.toml model --corner CORNER` on revision 13d0060
-(extracted opamp, fingers merged):
+The model bench in `signoff run signoff/igf.toml` on a clean clone of
+revision efb85e8 (extracted opamp, fingers merged), read from its
+command.log at each corner:
 
 .. list-table::
    :header-rows: 1
@@ -144,12 +145,17 @@ Agreement
      - 110.7 ohm
      - 113.1 ohm
      - 111.4 ohm
-   * - cin
+   * - cin at mid-supply
      - 124.2 fF
      - 124.3 fF
      - 124.6 fF
 
 The planted fault tests/faults/model_gm_in_hertz.patch drops the 2·pi from
-gm. On revision 13d0060 with the patch applied, the same command at
-tt_3v3_27c read an edge of 4.159 MHz on the model, edge_err_pct -13.99, and
-the row missed.
+gm. With the patch applied to revision 6dc79a2, `signoff sim signoff/igf.toml
+model --corner tt_3v3_27c` read edge_err_pct -13.99 and the row missed, and
+the faults check of the run above passed, so the row caught it there too.
+
+THD at 1 MHz and 2 Vpp, the thd row's condition, reads -50.7, -55.8 and
+-49.6 dBc on the model (`make records` at each corner, the Model records
+document) against -51.1, -53.1 and -50.4 dBc on the transistors in the run
+above, at tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c.

@@ -65,12 +65,13 @@ on the extracted opamp, on the schematic and on the model.
 ## Results
 
 The figures below come from `signoff run signoff/igf.toml` on a clean clone
-of revision 453a998, read from build/signoff/igf/spec/values.csv. Both
+of revision efb85e8, read from build/signoff/igf/spec/values.csv. Both
 opamps are simulated from the netlist extracted from the drawn opamp
 (capacitance only, fingers merged), and the bias block and the filter's
 passives from their schematics with estimated wire loads; signoff's own
-table calls every row "on the schematic", because igf_bias has no layout. No
-figure comes from the model, which does not exist yet. "A" and "B" are the
+table calls every row "on the schematic", because igf_bias has no layout.
+The model row compares the behavioural model's edge with the transistors' in
+the model bench of the same run. "A" and "B" are the
 two opamps' filter positions. Rows marked open stand in `signoff/pending`
 with their reason.
 
@@ -88,7 +89,7 @@ with their reason.
 | start-up after a 1 us or 100 us ramp | at most 10 us | 0 | 0 | 0 | met |
 | passband gain at 1 MHz, whole filter from power-up | -0.3 to 0.3 dB | -0.05 | | | met |
 | 20 MHz rejection, whole filter from power-up | at least 30 dB | 48.2 | 54.2 | 41.6 | met |
-| model edge against transistors | within 5% | | | | open, no model yet |
+| model edge against transistors | within 5% | -0.16% | -0.10% | -0.20% | met |
 
 The ugf variation's stretch aim of 12% is missed at ff_3v6_125c (15.1%).
 
