@@ -10,7 +10,7 @@ CORNER ?= tt_3v3_27c
 
 all: build
 
-build: build/ugf/nodeset.inc build/vgs/probe.inc build/nodesets.inc build/gds/igf_opamp.gds build/model/igf_opamp.osdi
+build: build/ugf/nodeset.inc build/vgs/probe.inc build/nodesets.inc build/gds/igf_opamp.gds build/model/igf_opamp.osdi build/model/nodeset.inc
 
 build/model/igf_opamp.osdi: model/igf_opamp.va
 	@mkdir -p $(@D)
@@ -44,6 +44,9 @@ layout-png: build/gds/igf_opamp.gds
 
 build/ugf/nodeset.inc: benches/ugf.sp tools/nodeset.py $(CELLS) $(DRAWN)
 	$(PYTHON) tools/nodeset.py benches/ugf.sp $@
+
+build/model/nodeset.inc: benches/model_extract.sp tools/nodeset.py $(CELLS) $(DRAWN)
+	$(PYTHON) tools/nodeset.py benches/model_extract.sp $@
 
 build/vgs/probe.inc: tools/vgs_probe.py measure/devices.py $(CELLS) $(DRAWN)
 	$(PYTHON) tools/vgs_probe.py $@

@@ -25,7 +25,7 @@ xfo vdd 0 nbias pbias fin fout fout igf_opamp
 rload fout mid 10k
 cload fout 0 5p
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e12 itl1=1000 itl2=500
 .control
 set num_threads=1
 set wr_singlescale
@@ -51,6 +51,10 @@ if not (iref_ua >= 20)
 end
 if not (iref_ua <= 80)
   echo "error: reference current above its band"
+  quit 1
+end
+if not (iq_ma >= 0.3)
+  echo "error: opamp supply current below its band"
   quit 1
 end
 

@@ -16,6 +16,7 @@ from measure.loop import f3db  # noqa: E402
 
 OSDI = os.path.join(ROOT, "build", "model", "igf_opamp.osdi")
 EXTRACT = os.path.join(ROOT, "benches", "model_extract.sp")
+NODESET = os.path.join(ROOT, "build", "model", "nodeset.inc")
 FILTER = os.path.join(ROOT, "benches", "model_filter.sp")
 LPF = os.path.join(ROOT, "cells", "igf_lpf.spice")
 POINTS = 17
@@ -95,7 +96,10 @@ def extract(folder, environment, header, netlist, supply):
     span = supply - 2 * MARGIN
     step = span / (8 * (POINTS - 1))
     grid = [MARGIN + span * point / (POINTS - 1) for point in range(POINTS)]
-    sweep = "\n".join(["* common-mode sweep for nodesets, written by benches/model_run.py"] + prologue) + "\n" \
+    # the sweep starts from a typical operating point, since Newton alone can settle at ss_3v0_m40c
+    # on the state with every self-biased stage off
+    sweep = "\n".join(["* common-mode sweep for nodesets, written by benches/model_run.py", f".include {NODESET}"]
+                      + prologue) + "\n" \
         + ugf_run.SWEEP_CONTROL.format(middle=supply / 2, top=grid[-1], bottom=grid[0], step=f"{step:.6g}")
     simulate(folder, environment, "model_sweep", sweep)
     points = ugf_run.read_sweep(os.path.join(folder, "sweep_up.txt"))
@@ -124,8 +128,9 @@ def main():
     header = ugf_run.required("SIGNOFF_HEADER")
     netlist = ugf_run.required("SIGNOFF_NETLIST")
     supply = float(ugf_run.required("SIGNOFF_VDD"))
-    if not os.path.isfile(OSDI):
-        sys.exit(f"error: {OSDI} is missing; make build compiles the model")
+    for path in (OSDI, NODESET):
+        if not os.path.isfile(path):
+            sys.exit(f"error: {path} is missing; make build writes it")
     environment = dict(prepare(folder), ROOT=ROOT)
     with open(os.path.join(folder, ".spiceinit"), "a") as handle:
         handle.write(f"osdi {OSDI}\n")

@@ -903,3 +903,19 @@ equation, and the step record of ``make records`` at tt_3v3_27c stopped at
 current as ddt of the charge, the integral of the table segment by segment,
 and the same step deck runs through. The THD run of the entry above reads
 -50.7 dBc either way.
+
+Model bench without an operating point on the schematic at ss_3v0_m40c
+----------------------------------------------------------------------
+
+``make schematic-values`` at revision afeefcc ran the model bench on the
+schematic opamp at ss_3v0_m40c. Its common-mode sweep settled on a state with
+the opamp's supply current at 0.2 nA, and the operating point of point 7 then
+failed. With a typical operating point as nodesets (build/model/nodeset.inc)
+the sweep's first point still needed the transient fallback, and the sweep
+stopped at 1.44 V on the folding node fn1 of the open-loop copy. Each opamp
+of the deck alone reached its operating point by Newton, and the two together
+did once Newton was allowed 1000 iterations (itl1=1000 itl2=500, as the
+bias check of the filter benches already has). The sweep now starts from the
+nodesets with those limits, and each point stops with an error when the
+opamp's supply current lies below 0.3 mA. The bench then read -0.10% on the
+schematic at ss_3v0_m40c and -0.0995% on the extracted opamp.

@@ -49,6 +49,9 @@ def test_least_typical_greatest(spec):
     assert datasheet.cell(row(spec, "supply_current"), datasheet.Source("case", "", values)) == "2.23"
     assert datasheet.cell(row(spec, "psrr"), datasheet.Source("case", "", values)) == "50.3 / 50.8 / 51.3"
     assert datasheet.cell(row(spec, "psrr"), datasheet.Source("case", "", None)) == "not run"
+    # mismatch samples, each named by its corner and number
+    assert datasheet.summary(row(spec, "thd_mismatch"), values["thd_mismatch"], "case") == \
+        pytest.approx((-50.6426, -46.5997, -46.5997))
 
 
 def test_a_row_without_a_corner_fails(spec):

@@ -134,7 +134,7 @@ def read_values(path, spec):
         if len(line) != len(VALUES_HEADER):
             raise DatasheetError(f"{path}, line {index}: {len(line)} fields, {len(VALUES_HEADER)} expected")
         name, where, text, unit, _ = line
-        corner = where.split(",")[0].strip()
+        corner = re.split(r"[,\s]", where.strip())[0]
         if name not in units:
             raise DatasheetError(f"{path}, line {index}: no row {name!r} in {CONFIG}")
         if corner not in spec.corners:

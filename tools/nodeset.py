@@ -58,7 +58,7 @@ def main():
 
     environment = prepare(folder)
     result = subprocess.run(["ngspice", "-b", run], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=1800)
+                            capture_output=True, text=True)
     if result.returncode != 0 or not os.path.exists(table):
         sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
         sys.exit(f"nodeset: ngspice failed on {run}")
