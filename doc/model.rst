@@ -110,7 +110,7 @@ Agreement
 ---------
 
 The model bench in `signoff run signoff/igf.toml` on a clean clone of
-revision efb85e8 (extracted opamp, fingers merged), read from its
+revision 37f06a0 (extracted opamp, fingers merged), read from its
 command.log at each corner:
 
 .. list-table::

@@ -65,7 +65,7 @@ on the extracted opamp, on the schematic and on the model.
 ## Results
 
 The figures below come from `signoff run signoff/igf.toml` on a clean clone
-of revision efb85e8, read from build/signoff/igf/spec/values.csv. Both
+of revision 37f06a0, read from build/signoff/igf/spec/values.csv. Both
 opamps are simulated from the netlist extracted from the drawn opamp
 (capacitance only, fingers merged), and the bias block and the filter's
 passives from their schematics with estimated wire loads; signoff's own
