@@ -1,5 +1,5 @@
 Behavioural model
-================
+=================
 
 model/igf_opamp.va is a Verilog-A model of igf_opamp with the same ports
 (vdd, vss, nbias, pbias, inp, inn, out). `make build` compiles it with OpenVAF
