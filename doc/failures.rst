@@ -612,7 +612,7 @@ alone at tt_3v3_27c:
    under the resized pairs above.
 
 No cell was changed here. The filter's offset row still holds with margin:
-|mean| + 3 sigma of the output reads 8.40, 8.09 and 8.81 mV against 20 mV
+\|mean\| + 3 sigma of the output reads 8.40, 8.09 and 8.81 mV against 20 mV
 (``signoff sim signoff/igf.toml offset`` at each corner, schematic), and the
 THD row under mismatch reads -48.7, -52.1 and -48.0 dBc at its worst seed
 (``signoff sim signoff/igf.toml thd``).
