@@ -102,7 +102,7 @@ datasheet: build/gds/igf_opamp.gds
 	$(PYTHON) tools/datasheet.py write --run $(RUN) --schematic $(SCHEMATIC) --records $(RECORDS) \
 		--gds build/gds/igf_opamp.gds --layout-python $(LAYOUT_PYTHON) --out doc/datasheet
 
-# every row's bench at each of its corners with all cells on their schematics, outside CI (hours).
+# every row's bench at each of its corners with all cells on their schematics, outside CI (about an hour).
 # The benches' includes name the opamp's inner nets as its extraction does while igf.toml gives
 # it a layout, so the runs work in a clone of HEAD whose igf.toml gives none, built afresh.
 # A run whose row misses its limit still leaves its values, so the loop goes on, and the check

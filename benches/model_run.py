@@ -23,6 +23,10 @@ POINTS = 17
 MARGIN = 0.2
 EDGE = 5e6
 
+# edges of the 1 V step up and down in vin's pwl of benches/model_extract.sp
+STEP_UP = 150e-9
+STEP_DOWN = 280e-9
+
 MODEL_OPAMP = """.subckt igf_opamp_model vdd vss nbias pbias inp inn out
 nopamp vdd vss nbias pbias inp inn out igf_opamp_va
 .ends
@@ -82,12 +86,12 @@ def parameters(folder, supply, output):
     values.update(opamp_model.output_impedance(table.scale, table["zout"], EDGE, crossing))
     values.update(opamp_model.headroom(printed(output, "out_low"), printed(output, "out_high"), supply))
     step = read_wrdata(os.path.join(folder, "step.txt"), min_rows=100)
-    values["slew_rate"] = opamp_model.slew_rate(step.scale, step["out"], supply / 2 - 0.5, supply / 2 + 0.5, 150e-9, 280e-9)
+    values["slew_rate"] = opamp_model.slew_rate(step.scale, step["out"], supply / 2 - 0.5, supply / 2 + 0.5, STEP_UP, STEP_DOWN)
     return values
 
 
 def extract(folder, environment, header, netlist, supply):
-    """the opamp's figures on transistors at nine common modes, each from its own run"""
+    """the opamp's figures on transistors at each common-mode point, each from its own run"""
     with open(EXTRACT) as handle:
         circuit, control = ugf_run.split_deck(handle.read())
     prologue = [f".include {header}", f".include {netlist}"] + circuit

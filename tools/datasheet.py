@@ -15,8 +15,10 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 from measure.data import MeasureError, read_wrdata  # noqa: E402
 from measure.ugf import measure_point  # noqa: E402
+from ugf_run import MARGIN as UGF_MARGIN, STEP as UGF_STEP  # noqa: E402
 
 CONFIG = "signoff/igf.toml"
 TYPICAL = "tt_3v3_27c"
@@ -24,10 +26,6 @@ GENERATOR = "tools/datasheet.py"
 PNG_LIMIT = 200_000
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 RECORDS_HEADER = ["amplitude_vpp", "thd_db"]
-
-# ugf bench grid, as benches/ugf_run.py and benches/ugf.sp set it
-UGF_MARGIN = 0.2
-UGF_STEP = 0.025
 
 # rows that the model bench also gives on the model opamp: row, printed figure
 MODEL_FIGURES = {"edge": "edge_model_mhz"}
