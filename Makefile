@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 CELLS := $(wildcard cells/igf_*.spice)
 CORNER ?= tt_3v3_27c
 
-.PHONY: all build extracted klayout-lvs layout-png gmid gm psrr-opamp offset-sys offset-shares nodesets crossings records sim test signoff check clean datasheet schematic-values
+.PHONY: all build extracted klayout-lvs layout-png gmid gm psrr-opamp section-r offset-sys offset-shares nodesets crossings records sim test signoff check clean datasheet schematic-values
 
 all: build
 
@@ -62,6 +62,9 @@ gm:
 
 psrr-opamp:
 	$(PYTHON) tools/psrr_opamp.py build/psrr_opamp
+
+section-r:
+	$(PYTHON) tools/section_r.py build/section_r
 
 offset-sys:
 	$(PYTHON) tools/offset_sys.py build/offset_sys

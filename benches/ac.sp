@@ -1,10 +1,14 @@
 igf filter response
 .include $ROOT/cells/igf_lpf.spice
 
+.param bw=0
+
 vdd vdd 0 {vdd}
 vin src 0 dc {vdd/2} ac 1
 rsrc src in 50
-xf vdd 0 in out igf_lpf
+ebw bwdrive 0 vdd 0 {bw}
+rbw bwdrive bw 1k
+xf vdd 0 in out bw igf_lpf
 vmid mid 0 {vdd/2}
 rload out mid 10k
 cload out 0 5p

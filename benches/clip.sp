@@ -2,10 +2,14 @@ igf gate voltages with the filter driven into both rails
 .include $ROOT/cells/igf_lpf.spice
 .include $ROOT/build/vgs/probe_save.inc
 
+.param bw=0
+
 vdd vdd 0 pwl(0 0 1u {vdd})
 vin src 0 pwl(0 {vdd/2} 4u {vdd/2} 4.01u {vdd} 12u {vdd} 12.01u 0 20u 0 20.01u {vdd/2} 24u {vdd/2})
 rsrc src in 50
-xf vdd 0 in out igf_lpf
+ebw bwdrive 0 vdd 0 {bw}
+rbw bwdrive bw 1k
+xf vdd 0 in out bw igf_lpf
 vmid mid 0 {vdd/2}
 rload out mid 10k
 cload out 0 5p

@@ -1,11 +1,15 @@
 igf supply dip with the input following the supply
 .include $ROOT/cells/igf_lpf.spice
 
+.param bw=0
+
 vdd vdd 0 pwl(0 0 1u {vdd} 10u {vdd} 10.2u 2.0 12.2u 2.0 12.4u {vdd})
 * the driver's mid-rail output follows the supply, the case where the switch levels cross
 esrc src 0 vdd 0 0.5
 rsrc src in 50
-xf vdd 0 in out igf_lpf
+ebw bwdrive 0 vdd 0 {bw}
+rbw bwdrive bw 1k
+xf vdd 0 in out bw igf_lpf
 vmid mid 0 {vdd/2}
 rload out mid 10k
 cload out 0 5p
@@ -21,11 +25,13 @@ let error_a = abs(v(xf.outa) - v(in))
 let error_b = abs(v(out) - v(in))
 meas tran settle_a max error_a from=28u to=30u
 meas tran settle_b max error_b from=28u to=30u
-if not (settle_a <= 0.01)
+if settle_a <= 0.01
+else
   echo "error: follower a did not return after the dip"
   quit 1
 end
-if not (settle_b <= 0.01)
+if settle_b <= 0.01
+else
   echo "error: follower b did not return after the dip"
   quit 1
 end

@@ -1,5 +1,4 @@
 igf opamp inp capacitance over common mode, follower position b
-.include $ROOT/cells/igf_lpf.spice
 
 vdd vdd 0 {vdd}
 vcm cm 0 {vdd/2}
@@ -9,7 +8,10 @@ xcwp pbias 0 cparasitic c=30f
 vmid mid 0 {vdd/2}
 
 * the network drives inp from the common-mode source, and the pin's current is read in vpin
-xrcb cm net out 0 igf_lpf_rc_b
+* the 5 MHz setting, its pin held low
+.param bw=0
+xbw vdd 0 0 sn sp igf_bw
+xrcb cm net out 0 vdd sn sp igf_rc_b
 vpin net inp dc 0
 iinject 0 net dc 0 ac 1
 xopb vdd 0 nbias pbias inp out out igf_opamp

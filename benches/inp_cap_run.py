@@ -27,7 +27,7 @@ def main():
     environment = prepare(folder)
     with open(DECK) as handle:
         circuit, control = ugf_run.split_deck(drawn_text(handle.read(), drawn_cells()))
-    prologue = [f".include {header}", f".include {netlist}"] + circuit
+    prologue = [f".include {header}", f".include {netlist}"] + circuit + ugf_run.bw_nodesets("")
 
     # every point starts from the sweep's solution, since an operating point from
     # scratch fails at some common modes at ss_3v0_m40c

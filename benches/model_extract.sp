@@ -45,15 +45,18 @@ else
 end
 echo "point $point: reference $&iref_ua uA, opamp supply $&iq_ma mA"
 echo "iq_ma = $&iq_ma"
-if not (iref_ua >= 20)
+if iref_ua >= 20
+else
   echo "error: reference current below its band"
   quit 1
 end
-if not (iref_ua <= 80)
+if iref_ua <= 80
+else
   echo "error: reference current above its band"
   quit 1
 end
-if not (iq_ma >= 0.3)
+if iq_ma >= 0.3
+else
   echo "error: opamp supply current below its band"
   quit 1
 end

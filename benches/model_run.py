@@ -148,25 +148,28 @@ def main():
     values["margin"] = MARGIN
     card = " ".join(f"{name}={value:.6g}" for name, value in sorted(values.items()))
     with open(os.path.join(folder, "model_lpf.inc"), "w") as handle:
-        handle.write(f".model igf_opamp_va igf_opamp {card}\n" + MODEL_OPAMP + model_filter(LPF))
+        handle.write(f".model igf_opamp_va igf_opamp {card}\n" + MODEL_OPAMP + model_filter(LPF)
+                     + "\n".join(ugf_run.bw_nodesets("xm.")) + "\n")
 
-    # the filter on transistors and on the model, side by side
+    # the filter on transistors and on the model, side by side, in both settings
     simulate(folder, environment, "model_filter", deck(FILTER, header, netlist))
-    try:
-        response = read_wrdata(os.path.join(folder, "response.txt"))
-        transistors = f3db(response.scale, response["transistors"])
-        model = f3db(response.scale, response["model"])
-    except MeasureError as error:
-        sys.exit(f"error: {error}")
+    edges = {}
+    for setting in ("", "_10m"):
+        try:
+            response = read_wrdata(os.path.join(folder, f"response{setting}.txt"))
+            edges[setting] = (f3db(response.scale, response["transistors"]), f3db(response.scale, response["model"]))
+        except MeasureError as error:
+            sys.exit(f"error: {error}")
 
     middle = POINTS // 2
     print(f"ft_mid_mhz = {values[f'ft{middle}'] / 1e6:.4g}")
     print(f"fp2_mhz = {values['fp2'] / 1e6:.4g}")
     print(f"rout_ohm = {values['rout']:.4g}")
     print(f"cin_mid_ff = {values[f'cin{middle}'] * 1e15:.4g}")
-    print(f"edge_transistors_mhz = {transistors / 1e6:.5g}")
-    print(f"edge_model_mhz = {model / 1e6:.5g}")
-    print(f"edge_err_pct = {(model / transistors - 1) * 100:.4g}")
+    for setting, (transistors, model) in edges.items():
+        print(f"edge_transistors{setting}_mhz = {transistors / 1e6:.5g}")
+        print(f"edge_model{setting}_mhz = {model / 1e6:.5g}")
+        print(f"edge_err{setting}_pct = {(model / transistors - 1) * 100:.4g}")
 
 
 if __name__ == "__main__":

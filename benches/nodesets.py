@@ -3,13 +3,16 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 from kit import CORNERS, KIT, prepare  # noqa: E402
 
 OUTPUT = os.path.join(ROOT, "benches", "nodesets.inc")
-OWN = {"xf", "xbias", "xrca", "xrcb", "xopa", "xopb", "xin", "xsum", "xout", "xrep"}
-DRIVEN = {"vdd", "src", "in", "mid"}
+OWN = {"xf", "xbias", "xbw", "xrca", "xrcb", "xopa", "xopb", "xin", "xsum", "xout", "xrep"}
+DRIVEN = {"vdd", "src", "in", "mid", "pin", "bw"}
+SETTINGS = (0, 1)
 CENTRE = 3.3
 
 DECK = """* operating point for nodesets at {corner}
@@ -17,15 +20,20 @@ DECK = """* operating point for nodesets at {corner}
 .lib {kit}/models/cornerRES.lib res_{passive}
 .lib {kit}/models/cornerCAP.lib cap_{passive}
 .temp {temp}
-.param vdd={vdd}
+.param vdd={vdd} bw={setting}
 .include {root}/cells/igf_bias.spice
 .include {root}/cells/igf_opamp.spice
+.include {root}/cells/igf_bw.spice
+.include {root}/cells/igf_rc_a.spice
+.include {root}/cells/igf_rc_b.spice
 .include {root}/cells/igf_lpf.spice
 
 vdd vdd 0 {{vdd}}
 vin src 0 {{vdd/2}}
 rsrc src in 50
-xf vdd 0 in out igf_lpf
+vbw pin 0 {{bw*vdd}}
+rbw pin bw 1k
+xf vdd 0 in out bw igf_lpf
 vmid mid 0 {{vdd/2}}
 rload out mid 10k
 cload out 0 5p
@@ -48,21 +56,21 @@ def own_node(name):
     return name not in DRIVEN and all(part in OWN for part in parts[:-1])
 
 
-def operating_point(corner, folder):
+def operating_point(corner, setting, folder):
     mos, passive, temp, vdd = CORNERS[corner]
-    table = os.path.join(folder, f"{corner}.txt")
+    table = os.path.join(folder, f"{corner}_bw{setting}.txt")
     start = ""
     if os.path.exists(OUTPUT):
         with open(OUTPUT) as handle:
             start = handle.read()
-    deck = os.path.join(folder, f"{corner}.sp")
+    deck = os.path.join(folder, f"{corner}_bw{setting}.sp")
     with open(deck, "w") as handle:
         handle.write(DECK.format(corner=corner, kit=KIT, mos=mos, passive=passive, temp=temp, vdd=vdd,
-                                 root=ROOT, start=start, table=table))
+                                 setting=setting, root=ROOT, start=start, table=table))
     if os.path.exists(table):
         os.remove(table)
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=prepare(folder), capture_output=True,
-                            text=True, timeout=900)
+                            text=True)
     if result.returncode != 0 or not os.path.exists(table):
         sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
         sys.exit(f"nodesets: no operating point by Newton at {corner}, see {deck}")
@@ -80,28 +88,28 @@ def operating_point(corner, folder):
 def main():
     folder = os.path.abspath(sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "nodesets"))
     os.makedirs(folder, exist_ok=True)
-    points = [operating_point(corner, folder) for corner in CORNERS]
-    names = sorted(set.intersection(*(set(voltages) for _, voltages in points)))
+    points = [(setting, *operating_point(corner, setting, folder)) for corner in CORNERS for setting in SETTINGS]
+    names = sorted(set.intersection(*(set(voltages) for _, _, voltages in points)))
 
-    # least-squares line in vdd through the corners, so one deck starts near each corner's solution
-    supplies = [vdd for vdd, _ in points]
-    mean_vdd = sum(supplies) / len(supplies)
-    spread = sum((vdd - mean_vdd) ** 2 for vdd in supplies)
+    # a quadratic in vdd for each setting passes through every locked corner's operating point, since
+    # each corner has a supply of its own, so the decks start at the solution there in either setting
     lines = []
-    worst = 0.0
     for name in names:
-        values = [voltages[name] for _, voltages in points]
-        mean = sum(values) / len(values)
-        slope = sum((vdd - mean_vdd) * (value - mean) for vdd, value in zip(supplies, values)) / spread
-        centre = mean + slope * (CENTRE - mean_vdd)
-        worst = max(worst, max(abs(centre + slope * (vdd - CENTRE) - value) for vdd, value in zip(supplies, values)))
-        lines.append(f".nodeset v({name})={{{centre:.4f}{slope:+.4f}*(vdd-{CENTRE:g})}}")
+        terms = []
+        for setting in SETTINGS:
+            supplies = [vdd - CENTRE for chosen, vdd, _ in points if chosen == setting]
+            values = [voltages[name] for chosen, _, voltages in points if chosen == setting]
+            terms.append(np.polyfit(supplies, values, 2)[::-1])
+        low, high = terms
+        step = high - low
+        lines.append(f".nodeset v({name})={{{low[0]:.4f}{low[1]:+.4f}*(vdd-{CENTRE:g}){low[2]:+.4f}*(vdd-{CENTRE:g})*(vdd-{CENTRE:g})"
+                     f"+bw*({step[0]:.4f}{step[1]:+.4f}*(vdd-{CENTRE:g}){step[2]:+.4f}*(vdd-{CENTRE:g})*(vdd-{CENTRE:g}))}}")
 
     with open(OUTPUT, "w") as handle:
         handle.write("* nodesets of the whole filter as xf with its input at vdd/2, written by benches/nodesets.py\n")
-        handle.write("* from the nominal operating points at " + ", ".join(CORNERS) + "\n")
+        handle.write("* from the nominal operating points at " + ", ".join(CORNERS) + " in both bandwidth settings\n")
         handle.write("\n".join(lines) + "\n")
-    print(f"{OUTPUT}: {len(lines)} nodesets, worst distance from a corner's operating point {worst * 1000:.0f} mV")
+    print(f"{OUTPUT}: {len(lines)} nodesets")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,14 @@
 igf output offset
 .include $ROOT/cells/igf_lpf.spice
 
+.param bw=0
+
 vdd vdd 0 {vdd}
 vin src 0 {vdd/2}
 rsrc src in 50
-xf vdd 0 in out igf_lpf
+ebw bwdrive 0 vdd 0 {bw}
+rbw bwdrive bw 1k
+xf vdd 0 in out bw igf_lpf
 vmid mid 0 {vdd/2}
 rload out mid 10k
 cload out 0 5p
@@ -36,19 +40,23 @@ let iref_ua = v(xf.xbias.source) / 4.3k * 1e6
 let error_a_mv = abs(v(xf.outa) - v(in)) * 1000
 let error_b_mv = abs(v(out) - v(in)) * 1000
 echo "bias check: reference $&iref_ua uA, followers $&error_a_mv and $&error_b_mv mV"
-if not (iref_ua >= 20)
+if iref_ua >= 20
+else
   echo "error: reference current below its band"
   quit 1
 end
-if not (iref_ua <= 80)
+if iref_ua <= 80
+else
   echo "error: reference current above its band"
   quit 1
 end
-if not (error_a_mv <= 100)
+if error_a_mv <= 100
+else
   echo "error: follower a off its bias point"
   quit 1
 end
-if not (error_b_mv <= 100)
+if error_b_mv <= 100
+else
   echo "error: follower b off its bias point"
   quit 1
 end

@@ -2,11 +2,13 @@ igf start-up on supply ramps
 .include $ROOT/cells/igf_lpf.spice
 .include $ROOT/build/vgs/probe_save.inc
 
-.param ramp=1u
+.param ramp=1u bw=0
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vin src 0 {vdd/2}
 rsrc src in 50
-xf vdd 0 in out igf_lpf
+ebw bwdrive 0 vdd 0 {bw}
+rbw bwdrive bw 1k
+xf vdd 0 in out bw igf_lpf
 vmid mid 0 {vdd/2}
 rload out mid 10k
 cload out 0 5p
@@ -39,7 +41,8 @@ foreach ramp 1e-6 100e-6
   if outside[last]
     let settled = 1e-3
   end
-  if not (vecmax(abs(ref)) < 10)
+  if vecmax(abs(ref)) < 10
+  else
     let settled = 1e-3
   end
   if settled lt 0

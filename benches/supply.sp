@@ -1,10 +1,14 @@
 igf supply current
 .include $ROOT/cells/igf_lpf.spice
 
+.param bw=0
+
 vdd vdd 0 pwl(0 0 1u {vdd})
 vin src 0 {vdd/2}
 rsrc src in 50
-xf vdd 0 in out igf_lpf
+ebw bwdrive 0 vdd 0 {bw}
+rbw bwdrive bw 1k
+xf vdd 0 in out bw igf_lpf
 vmid mid 0 {vdd/2}
 rload out mid 10k
 cload out 0 5p
@@ -19,11 +23,13 @@ let error_a = abs(v(xf.outa) - v(in))
 let error_b = abs(v(out) - v(in))
 meas tran settle_a max error_a from=15u to=20u
 meas tran settle_b max error_b from=15u to=20u
-if not (settle_a <= 0.01)
+if settle_a <= 0.01
+else
   echo "error: follower a not settled"
   quit 1
 end
-if not (settle_b <= 0.01)
+if settle_b <= 0.01
+else
   echo "error: follower b not settled"
   quit 1
 end

@@ -1,10 +1,14 @@
 igf distortion at 1 MHz
 .include $ROOT/cells/igf_lpf.spice
 
+.param bw=0
+
 vdd vdd 0 {vdd}
 vin src 0 dc {vdd/2} sin({vdd/2} 1 1meg)
 rsrc src in 50
-xf vdd 0 in out igf_lpf
+ebw bwdrive 0 vdd 0 {bw}
+rbw bwdrive bw 1k
+xf vdd 0 in out bw igf_lpf
 vmid mid 0 {vdd/2}
 rload out mid 10k
 cload out 0 5p

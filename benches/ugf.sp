@@ -1,11 +1,17 @@
 igf opamp unity-gain frequency and phase margin over common mode
-.include $ROOT/cells/igf_lpf.spice
 .include $ROOT/build/ugf/nodeset.inc
+
+.param bw=0
 
 vdd vdd 0 {vdd}
 vcm cm 0 {vdd/2}
 rsrc cm in 50
 xbias vdd 0 nbias pbias igf_bias
+ebw bwdrive 0 vdd 0 {bw}
+rbw bwdrive bw 1k
+xbw vdd 0 bw sn sp igf_bw
+xcwsn sn 0 cparasitic c=60f
+xcwsp sp 0 cparasitic c=60f
 vmid mid 0 {vdd/2}
 xcwn nbias 0 cparasitic c=30f
 xcwp pbias 0 cparasitic c=30f
@@ -14,8 +20,8 @@ xcwp pbias 0 cparasitic c=30f
 xcaa vdd 0 nbias pbias cainp caout capin igf_opamp
 vtiana caout capin dc 0 ac 0
 itiana 0 caout dc 0 ac 0
-xcarca in cainp caout 0 igf_lpf_rc_a
-xcarcb caout cbinp cbout 0 igf_lpf_rc_b
+xcarca in cainp caout 0 vdd sn sp igf_rc_a
+xcarcb caout cbinp cbout 0 vdd sn sp igf_rc_b
 xcab vdd 0 nbias pbias cbinp cbout cbout igf_opamp
 rcab cbout mid 10k
 ccab cbout 0 5p
@@ -24,8 +30,8 @@ xcwa2 cbout 0 cparasitic c=40f
 
 * loop broken at the output pin of b
 xcba vdd 0 nbias pbias dainp daout daout igf_opamp
-xcbrca in dainp daout 0 igf_lpf_rc_a
-xcbrcb daout dbinp dbout 0 igf_lpf_rc_b
+xcbrca in dainp daout 0 vdd sn sp igf_rc_a
+xcbrcb daout dbinp dbout 0 vdd sn sp igf_rc_b
 xcbb vdd 0 nbias pbias dbinp dbout dbpin igf_opamp
 vtianb dbout dbpin dc 0 ac 0
 itianb 0 dbout dc 0 ac 0
@@ -36,8 +42,8 @@ xcwb2 dbout 0 cparasitic c=40f
 
 * the same without the external load
 xcua vdd 0 nbias pbias uainp uaout uaout igf_opamp
-xcurca in uainp uaout 0 igf_lpf_rc_a
-xcurcb uaout ubinp ubout 0 igf_lpf_rc_b
+xcurca in uainp uaout 0 vdd sn sp igf_rc_a
+xcurcb uaout ubinp ubout 0 vdd sn sp igf_rc_b
 xcub vdd 0 nbias pbias ubinp ubout ubpin igf_opamp
 vtianu ubout ubpin dc 0 ac 0
 itianu 0 ubout dc 0 ac 0
@@ -51,10 +57,10 @@ set wr_singlescale
 set wr_vecnames
 set width=200
 
-* benches/ugf_run.py sets the list of points that this run takes
+* benches/ugf_run.py sets the list of points that this run takes and the grid's step
 setplot const
 foreach point $points
-  let cmv = 0.2 + $point * 0.025
+  let cmv = 0.2 + $point * grid_step
   alter vcm dc = cmv
 
   * bias point
@@ -63,20 +69,24 @@ foreach point $points
   let worst_mv = 0
   foreach node caout cbout daout dbout uaout ubout
     let error_mv = abs(v($node) - v(in)) * 1000
-    if not (error_mv <= worst_mv)
+    if error_mv <= worst_mv
+    else
       let worst_mv = error_mv
     end
   end
   echo "point $point at $&cmv V: reference $&iref_ua uA, worst follower $&worst_mv mV"
-  if not (iref_ua >= 20)
+  if iref_ua >= 20
+  else
     echo "error: reference current below its band"
     quit 1
   end
-  if not (iref_ua <= 80)
+  if iref_ua <= 80
+  else
     echo "error: reference current above its band"
     quit 1
   end
-  if not (worst_mv <= 10)
+  if worst_mv <= 10
+  else
     echo "error: a follower is off its bias point"
     quit 1
   end

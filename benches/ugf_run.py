@@ -1,5 +1,6 @@
 import concurrent.futures
 import os
+import re
 import subprocess
 import sys
 
@@ -11,8 +12,20 @@ from kit import prepare  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "ugf.sp")
 NODESET = os.path.join(ROOT, "build", "ugf", "nodeset.inc")
+FILTER_NODESETS = os.path.join(ROOT, "build", "nodesets.inc")
+FILTER_NODE = re.compile(r"^\.nodeset v\((xf\.\S+)\)=(\S+)$")
+# the bench's copies of the filter's blocks
+COPIES = {
+    "xf.xopa": ["xcaa", "xcba", "xcua"], "xf.xopb": ["xcab", "xcbb", "xcub"],
+    "xf.xrca": ["xcarca", "xcbrca", "xcurca"], "xf.xrcb": ["xcarcb", "xcbrcb", "xcurcb"],
+    "xf.xbias": ["xbias"], "xf.xbw": ["xbw"], "xf.nbias": ["nbias"], "xf.pbias": ["pbias"],
+    "xf.sn": ["sn"], "xf.sp": ["sp"],
+}
 MARGIN = 0.2
 STEP = 0.025
+# The 10 MHz setting takes every other point. Its narrowest feature in the 5 MHz setting's
+# sweeps, the hand-over bump, is about 0.2 V wide at its half height, four times that step.
+STEP_10M = 0.05
 
 SWEEP_CONTROL = """.control
 set num_threads=1
@@ -32,6 +45,31 @@ def required(name):
     if not value:
         sys.exit(f"error: {name} is not set; this script runs as the ugf command bench")
     return value
+
+
+def filter_nodesets(instances):
+    """the whole filter's nodesets, each node of xf's instance renamed to the deck's copies of it"""
+    # igf_bw's regulators and the six opamps of the ugf bench leave Newton no path from a distant
+    # start at ss_3v0_m40c, and these nodesets pass through the filter's operating point at every
+    # locked corner in either setting
+    lines = []
+    with open(FILTER_NODESETS) as handle:
+        for line in handle:
+            match = FILTER_NODE.match(line.strip())
+            if not match:
+                continue
+            node, value = match.groups()
+            for source, copies in instances.items():
+                if node == source or node.startswith(source + "."):
+                    lines += [f".nodeset v({copy}{node[len(source):]})={value}" for copy in copies]
+    if not lines:
+        sys.exit(f"error: {FILTER_NODESETS} holds no nodeset of {', '.join(instances)}; make build writes it")
+    return lines
+
+
+def bw_nodesets(prefix):
+    """the whole filter's nodesets of igf_bw and its levels, for an instance named prefix + xbw"""
+    return filter_nodesets({"xf.xbw": [prefix + "xbw"], "xf.sn": [prefix + "sn"], "xf.sp": [prefix + "sp"]})
 
 
 def split_deck(text):
@@ -73,18 +111,24 @@ def main():
     header = required("SIGNOFF_HEADER")
     netlist = required("SIGNOFF_NETLIST")
     vdd = float(required("SIGNOFF_VDD"))
+    setting = float(os.environ.get("SIGNOFF_BW", "0"))
+    step = STEP_10M if setting else STEP
     environment = prepare(folder)
     with open(DECK) as handle:
         circuit, control = split_deck(handle.read())
-    prologue = [f".include {header}", f".include {netlist}"] + circuit
+    prologue = [f".include {header}", f".include {netlist}"] + circuit + [f".param bw={setting:g}"]
 
     # operating points of the whole sweep by continuation, which is fast and sure where
     # an operating point from scratch at each point often needs source stepping
-    total = int(round((vdd - 2 * MARGIN) / STEP)) + 1
-    grid = [round(MARGIN + STEP * index, 4) for index in range(total)]
+    total = int(round((vdd - 2 * MARGIN) / step)) + 1
+    grid = [round(MARGIN + step * index, 4) for index in range(total)]
     middle = grid[total // 2]
-    sweep = "\n".join(["* common-mode sweep for nodesets, written by benches/ugf_run.py", f".include {NODESET}"]
-                      + prologue) + "\n" + SWEEP_CONTROL.format(middle=middle, top=grid[-1], bottom=grid[0], step=STEP)
+    copied = filter_nodesets(COPIES)
+    named = {line.split(")=")[0] for line in copied}
+    with open(NODESET) as handle:
+        typical = [line.strip() for line in handle if line.startswith(".nodeset") and line.split(")=")[0] not in named]
+    sweep = "\n".join(["* common-mode sweep for nodesets, written by benches/ugf_run.py"] + typical
+                      + prologue + copied) + "\n" + SWEEP_CONTROL.format(middle=middle, top=grid[-1], bottom=grid[0], step=step)
     failed, log, output = run(folder, environment, "ugf_sweep", sweep)
     if failed:
         sys.stderr.write(output[-3000:])
@@ -97,7 +141,7 @@ def main():
 
     def point_deck(index):
         nodesets = [f".nodeset v({node})={value:.6g}" for node, value in sorted(points[grid[index]].items())]
-        body = control[:1] + [f"set points = ( {index} )"] + control[1:]
+        body = control[:1] + [f"set points = ( {index} )", f"let grid_step = {step}"] + control[1:]
         return "\n".join([f"* ugf point {index}, written by benches/ugf_run.py"] + prologue + nodesets + body) + "\n"
 
     # IGF_JOBS caps the parallel points where other runs share the machine
@@ -115,7 +159,7 @@ def main():
 
     for position, extra in (("a", []), ("b", []), ("bu", ["--margin-only"])):
         command = [sys.executable, "-m", "measure.ugf", "--position", position,
-                   "--grid", str(MARGIN), str(STEP), "--vdd", str(vdd)] + extra
+                   "--grid", str(MARGIN), str(step), "--vdd", str(vdd)] + extra
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
                                 env=dict(os.environ, SIGNOFF_DIR=folder))
         sys.stdout.write(result.stdout)

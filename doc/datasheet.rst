@@ -147,8 +147,17 @@ The following stand open in the sign-off, each with its reason in
   are missed, while the rows that they feed (ugf variation, phase margin,
   offset) hold.
 
-The bias block and the passives are not drawn, so their parasitics are
-estimates. The second bandwidth setting selected by a pin is not implemented.
+The bias block, the pin receiver and the passives with their switches are not
+drawn, so their parasitics are estimates.
+
+The input stage differs from the specification's wording in two points. Its
+current switches do not steal three quarters of each tail where both pairs
+conduct. Each tail stays at 2·I0 and a lone pair receives 6.3 to 7.4·I0 in all,
+because the first cut, built as worded with 1:3 mirrors, read 44.7% of
+unity-gain frequency variation at ff_3v6_125c. The PMOS pair runs near weak
+inversion rather than in strong inversion, so that its gm keeps its ratio to
+the NMOS pair's over the corners. The Input stage document (section
+Differences from the specification's wording) gives the figures.
 
 The generated parts of this datasheet (the table, the curves and the layout
 size) are written by ``make datasheet`` (tools/datasheet.py) from the run

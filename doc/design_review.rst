@@ -235,3 +235,95 @@ harmonic at the filter edge under mismatch").
        the out port line, so out opens.
      - planted fault ``layout_out_via`` in ``signoff/opamp.toml``, caught by
        lvs
+
+Third review: the second bandwidth and the drawn macro
+------------------------------------------------------
+
+The sections on the second bandwidth, the input stage as built and the whole
+macro drawn were reviewed against the built cells. The findings below cover
+the second bandwidth; the drawn macro is later work. Figures are from the
+``signoff run`` named in the README's second results table unless a row names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Switch gates held 0.4 V inside the rails leave the switches nearly off
+       at mid-supply at ss_3v0_m40c, so the 10 MHz edge falls and Ron swings
+       20:1 with the signal.
+     - serious
+     - The on levels are the rails (sn at a filtered vdd, sp at vss). Each
+       resistor has a parallel branch with its switch in series, so Ron is
+       diluted. The DC resistance of section A moves by 2.6% over 0.2 V to
+       vdd-0.2 V at ss_3v0_m40c and by 2.8% at ss, 3.6 V, -40 C in the
+       10 MHz setting (``make section-r``), against a 9% margin of the edge.
+     - rows ``edge_10m`` and ``thd_10m`` at every corner, ``make section-r``,
+       ``make crossings`` (edge_10m at ss_3v6_m40c)
+   * - Gate voltage of the switches in clipping: an off PMOS at vdd - 0.4 V
+       sees 3.43 V against a node at -0.23 V, and an on NMOS 3.43 V.
+     - serious
+     - The off levels are 0.17·vdd and 0.79·vdd, within 3.1 V of a node at
+       -0.25 V or vdd + 0.1 V. Clamps pull an on gate towards its node once
+       the node comes within about 0.3 V of the opposite rail at 3.6 V. The
+       bw path's figure ``vgs_bw_max`` is printed apart from the opamp's.
+     - rows ``vgs_bw_max_job``, ``vgs_bw_max_job_10m``, ``vgs_bw_max_clip``,
+       ``vgs_bw_max_clip_10m``
+   * - Supply rejection through the switches' gates and NWells.
+     - serious
+     - sn and sp come from filtered references inside igf_bw, 32 to 58 dB
+       below the supply at 1 MHz in runs of the cell alone. The NWell of the
+       PMOS switches is fed through 500 kohm with 3.4 pF. The switches sit at
+       the low-impedance end of their branch. The sum of C·Rt over the switch
+       terminals was not computed; the psrr bench in both settings judges the
+       result.
+     - rows ``psrr`` and ``psrr_10m`` at every corner
+   * - The 10 MHz target ignored the recorded RC spread.
+     - serious
+     - Target 10 MHz at typical on the extracted opamp; the corners then lie
+       near 8.4 and 12.1 MHz.
+     - row ``edge_10m``, ``make crossings``
+   * - CI time stated from the first cut.
+     - serious
+     - CI's time is measured on a clean clone. With the 10 MHz rows and the
+       pin receiver in every filter it exceeds the 30 minute aim (README,
+       section Results), and the excess is listed in ``signoff/pending``.
+     - ``bash .ci/run`` wall time
+   * - Q arithmetic and the ratio of the parallel resistors.
+     - minor
+     - The parallel resistors were sized from ac runs of the 10 MHz setting
+       at typical. Equal resistors of 4.40 kohm give a peak of 0.06 dB, so no
+       ratio was needed.
+     - row ``edge_10m``, ac bench at typical
+   * - A pull-down made by a unit mirror of nbias carries I0 and passes the
+       pin's edges into nbias.
+     - minor
+     - The pull-down is a 4/10 um NMOS of about 1 uA on igf_bw's own bias
+       string, behind a cascode. igf_bw takes no bias line from igf_bias.
+     - row ``open_pin`` (mode bench)
+   * - The locked edge and 20 MHz rejection cannot hold at 10 MHz.
+     - minor
+     - The 10 MHz rows carry names of their own (``edge_10m``,
+       ``stopband_10m`` at 40 MHz), and the specification's rows are judged
+       in the 5 MHz setting.
+     - signoff/igf.toml
+   * - A switch junction on inpb would escape the inp capacitance row.
+     - minor
+     - R2B's switch sits at mid B. Its far terminal reaches inpb through the
+       4.4 kohm parallel resistor, so its junctions still act on inpb at
+       signal frequencies through that resistor. THD in the 5 MHz setting is
+       unchanged within 0.1 dB.
+     - cells/igf_rc_b.spice read for this row; rows ``inp_cap_change`` and
+       ``thd``
+   * - The opamps' load changes with the setting.
+     - minor
+     - Stated. The ugf rows of the 10 MHz setting judge it.
+     - rows ``ugf_variation_10m`` and ``phase_margin_10m``
+   * - The drawn passives take about twice the bare MIM area.
+     - minor
+     - Stated. The passives are not drawn yet.
+     - listed in ``signoff/pending`` (bias-and-passives-layout)

@@ -919,3 +919,120 @@ bias check of the filter benches already has). The sweep now starts from the
 nodesets with those limits, and each point stops with an error when the
 opamp's supply current lies below 0.3 mA. The bench then read -0.10% on the
 schematic at ss_3v0_m40c and -0.0995% on the extracted opamp.
+
+Second bandwidth: edge moved by the off branches
+------------------------------------------------
+
+With the switches and parallel resistors in place and off, the 5 MHz edge on
+the extracted opamp fell from 4.83 to 4.73 MHz at typical
+(``signoff sim signoff/igf.toml ac``). The off branches hang their switch
+junctions and resistor bodies on mid and inp of each section, about 60 fF on
+each inp. C2A and C2B were reduced by that much (5.73 to 5.67 pF, 2.38 to
+2.32 pF), which brought the edge back to 4.81 MHz, and the parallel
+resistors were then set for 10.0 MHz in the 10 MHz setting.
+
+Second bandwidth: supply rejection through the switches' NWell
+--------------------------------------------------------------
+
+With the PMOS switches' NWell fed from vdd through 100 kohm and 1 pF, a
+1.6 MHz pole, the 5 MHz setting read 45.1 dB at 1 MHz at typical against
+50.8 dB before the switches, although the rows hold at 34 dB. Holding the
+well at a quiet level gave 50.8 dB again, and quieting the clamp levels gave
+nothing, so the P+ junctions of the off switches carried the well's ripple
+into mid and inp. The well is now fed through 500 kohm with 3.4 pF, a 94 kHz
+pole, and the setting reads 50.6, 50.1 and 51.0 dB at the three corners with
+the switch levels filtered as igf_bw filters them.
+
+Second bandwidth: gate stress after a clamp let go
+--------------------------------------------------
+
+The clip bench at ff_3v6_125c in the 5 MHz setting read 3.42 V on the PMOS
+switch of R2B (gate to mid B). While mid B sat at the upper rail the PMOS
+clamp had pulled the off gate up to the node, as it should, and four such
+clamp currents raised the shared sp through a stand-in driver of 100 kohm.
+When the input stepped to vss, mid B fell to -0.18 V within 0.2 us while the
+gate decayed over microseconds. With a driver that holds sp against the clamp
+currents the gate returns within the feed's 60 ns, and the same bench read
+3.17 V (5 MHz) and 3.20 V (10 MHz). igf_bw holds sn and sp against up to
+100 uA for that reason.
+
+Second bandwidth: clamps drawing current at the ends of the ugf sweep
+---------------------------------------------------------------------
+
+A clamp that pulls an on gate fully down whenever its node lies within 0.3 V
+of the opposite rail would draw (vdd - node)/200 kohm, about 15 uA, into mid A
+and mid B at the ends of the ugf sweep at 3.6 V, and move each follower by
+about 40 mV against the bench's 10 mV bias check. The clamps are therefore
+160 times smaller than the diodes that set their level, so a clamp carries
+about 60 nA at that level and 0.5 uA at 0.2 V from the rail, enough to pull an
+on gate down by about 0.1 V there and fully down when the node reaches the
+rail.
+
+Second bandwidth: THD of the 10 MHz setting at ss_3v0_m40c
+----------------------------------------------------------
+
+The 10 MHz setting reads -47.5 dBc of THD at ss_3v0_m40c against the -46 dBc
+row and a -50 dBc aim, with the second and third harmonics leading. Doubling
+both switches (40/0.45 and 80/0.4 um) gave -49.2 dBc and moved the 5 MHz edge
+at ss from 4.03 to 3.99 MHz with the added junctions, so the switches were
+kept at their size and the aim is missed; the rest of the distortion comes
+from the opamps driving the halved resistors.
+
+Second bandwidth: slow operating points with the pin receiver
+-------------------------------------------------------------
+
+With igf_bw in the filter the operating point of the ac bench needed gmin
+stepping and took 45 s at typical in place of 1.4 s, and 69 s in the
+10 MHz setting. The nodesets now cover igf_bw's nodes and carry a term in the
+setting (``make nodesets`` fits each node over the three corners in both
+settings), and the bench takes 1.4 s again. The same nodesets stop the
+operating point at the crossing ss, 3.6 V, -40 C, where a fit made at 3.6 V
+only for fast transistors lies too far away. The ac deck there without its
+nodesets reached its operating point by gmin stepping and read 4.04 MHz in
+the 5 MHz setting and 8.46 MHz in the 10 MHz setting.
+
+Pin receiver: design failures
+-----------------------------
+
+These were met while igf_bw was designed, in runs of the cell alone.
+
+- A net named gnd inside the subcircuit was joined to the global ground by
+  ngspice. The nets are named gsd and gsu.
+- The first pull-up and pull-down pairs of sn fought each other in the high
+  state at ff_3v6_125c, up to about 0.5 uA each, so sn passed the supply at
+  -13 dB. Drain-voltage effects in the 1 um pairs and the mirror copies in
+  triode outweighed the pair ratio. The pairs are now 2 um long, the mirrors
+  run in weak inversion, each helper's gate has a bleed of about 150 nA and
+  the sn pull-up pair has a ratio of 16 to 17.
+- Source degeneration of 80 and then 20 kohm steadied the loops but moved sn
+  by 19 to 28 mV with 2 uA drawn. It was removed, and 5 pF on each output sets
+  the loops' dominant pole.
+- Nodes between two off devices settled near 0 V in the operating point and
+  put up to 3.59 V gate-drain on their neighbours. Keepers on taps of the bias
+  string now hold them.
+- Current-source pull-ups on the clipper outputs put 100 nA into sn and kept
+  its loop engaged at rest, so sn followed the ripple of its reference. NMOS
+  keepers replaced them.
+- Reference filters large enough for the supply rejection took 6 to 10 us to
+  settle after power-up. Smaller stage capacitors, a string of 0.9 Mohm, a
+  third pole on the sp reference and bypass diodes for the ramp fixed it.
+- During power-up the clipped copy of sp floated above its lagging reference,
+  so the pull-down held sp at 0 V for 3 us. A diode now lets that node fall
+  back towards sp, and the clipper's gate moved to vss.
+- Hysteresis from the state current through a wide switch tripped at
+  0.48·vdd, because the feedback began at the comparator's tail. Driving the
+  switch from sn's follower tripped at 0.41·vdd at ff_3v6_125c through
+  subthreshold leakage. A long device now gives 0.56 to 0.57·vdd rising and
+  0.42 to 0.45·vdd falling.
+- Pull-downs of 25 times their diode could not sink 80 uA at ss_3v0_m40c, so
+  sn and sp ran to 3.55 V and the sp clipper saw 3.55 V. They are now 40 times.
+
+Checks that passed when their figure was missing
+------------------------------------------------
+
+Several decks tested a figure as ``if not (figure <= limit)`` followed by the
+error. ngspice reads the whole condition as false when the figure is
+undefined, for instance after a failed ``meas``, so the error never fired
+(a three-line deck with an undefined vector takes the silent branch). Every
+such test in the benches is now written ``if figure <= limit``, with the error
+in the ``else`` branch, which an undefined figure reaches.

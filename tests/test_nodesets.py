@@ -56,8 +56,9 @@ def test_nodeset_names_a_node_of_the_cells(match):
 
 def test_nodeset_values_are_near_the_supply_range():
     for match in nodesets():
-        value = eval(match.group(2), {"vdd": 3.0})
-        assert -0.05 <= value <= 3.05, match.group(0)
+        for setting in (0, 1):
+            value = eval(match.group(2), {"vdd": 3.0, "bw": setting})
+            assert -0.05 <= value <= 3.05, match.group(0)
 
 
 @pytest.mark.parametrize("deck", FILTER_DECKS)
@@ -72,7 +73,7 @@ def test_filter_decks_take_the_nodesets(deck):
 def test_filter_decks_name_the_filter_xf():
     for deck in ["offset.sp", "thd.sp", "noise.sp", "ac.sp", "psrr.sp"]:
         with open(os.path.join(ROOT, "benches", deck)) as handle:
-            assert re.search(r"^xf vdd 0 in out igf_lpf$", handle.read(), re.M), deck
+            assert re.search(r"^xf vdd 0 in out bw igf_lpf$", handle.read(), re.M), deck
 
 
 def test_follower_nodesets_use_the_study_deck_names():

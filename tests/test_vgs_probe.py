@@ -33,7 +33,7 @@ def run_deck(folder):
 
 def test_ground_is_never_a_vector():
     devices = {"xa": ("out", "in", "0", "0"), "xb": ("0", "0", "0", "0"), "xc": ("vdd", "gnd", "out", "vdd")}
-    probe = vgs_probe.probe_text(devices, "a test")
+    probe = vgs_probe.probe_text(devices, "a test", ())
     assert "v(0)" not in probe and "v(gnd)" not in probe
     assert "vecmax(abs(v(in)))" in probe
     assert "vecmax(abs(v(in) - v(out)))" in probe
@@ -43,10 +43,24 @@ def test_ground_is_never_a_vector():
 
 
 def test_diode_gate_drain_is_skipped():
-    probe = vgs_probe.probe_text({"xd": ("n", "n", "0", "0")}, "a test")
+    probe = vgs_probe.probe_text({"xd": ("n", "n", "0", "0")}, "a test", ())
     assert probe.count("let vgs_peak") == 1
     with pytest.raises(MeasureError):
-        vgs_probe.probe_text({"xe": ("0", "0", "0", "0")}, "a test")
+        vgs_probe.probe_text({"xe": ("0", "0", "0", "0")}, "a test", ())
+
+
+def test_bw_path_gets_its_own_figure():
+    devices = {"xf.xopa.xa": ("out", "in", "0", "0"), "xf.xrca.xsn1": ("in", "gn1", "x1", "0")}
+    probe = vgs_probe.probe_text(devices, "a test")
+    assert probe.count("const.vgs_bw_max = vgs_peak") == 2
+    assert "set vgs_bw_device = xf.xrca.xsn1" in probe
+    assert "set vgs_bw_device = xf.xopa.xa" not in probe
+    assert 'echo "vgs_bw_max = $&const.vgs_bw_max"' in probe
+
+
+def test_bw_path_missing_fails():
+    with pytest.raises(MeasureError):
+        vgs_probe.probe_text({"xf.xopa.xa": ("out", "in", "0", "0")}, "a test")
 
 
 def test_files_say_they_are_generated(tmp_path):

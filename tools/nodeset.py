@@ -14,6 +14,10 @@ HEADER = """* operating point for nodesets, typical corner
 .param vdd=3.3
 .include {root}/cells/igf_bias.spice
 .include {root}/cells/igf_opamp.spice
+.include {root}/cells/igf_bw.spice
+.include {root}/cells/igf_rc_a.spice
+.include {root}/cells/igf_rc_b.spice
+.include {root}/cells/igf_lpf.spice
 """
 
 CONTROL = """.option method=gear reltol=1e-4

@@ -18,7 +18,7 @@ from kit import CORNERS, corner_rules, run_deck
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "study", "offset_sys.sp")
 NODESETS = os.path.join(ROOT, "benches", "nodesets.inc")
-CELLS = ["igf_bias", "igf_input", "igf_summing", "igf_output", "igf_opamp", "igf_lpf"]
+CELLS = ["igf_bias", "igf_input", "igf_summing", "igf_output", "igf_opamp", "igf_rc_b", "igf_bw"]
 AIM_MV = 1.5
 WORKERS = 3
 

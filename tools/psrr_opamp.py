@@ -16,7 +16,7 @@ from kit import CORNERS, corner_rules, run_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "study", "psrr_opamp.sp")
-CELLS = ["igf_bias", "igf_opamp", "igf_input", "igf_summing", "igf_output", "igf_lpf"]
+CELLS = ["igf_bias", "igf_opamp", "igf_input", "igf_summing", "igf_output", "igf_rc_b", "igf_bw"]
 
 
 # share of the compensation returned to fn2
@@ -86,8 +86,8 @@ def corner_deck(text, corner, celldir):
         if count != 1:
             raise RuntimeError(f"{DECK}: expected one line matching {pattern!r}")
     text, count = re.subn(r"^\.include cells/", f".include {celldir}/", text, flags=re.M)
-    if count != 3:
-        raise RuntimeError(f"{DECK}: expected three cell includes")
+    if count != 4:
+        raise RuntimeError(f"{DECK}: expected four cell includes")
     return text
 
 

@@ -10,9 +10,12 @@ from measure.data import MeasureError  # noqa: E402
 from measure.devices import GROUND, node_names, read_listing  # noqa: E402
 from kit import KIT, as_drawn, drawn_cells, prepare  # noqa: E402
 
-CELLS = ("igf_bias", "igf_opamp", "igf_lpf")
+CELLS = ("igf_bias", "igf_opamp", "igf_bw", "igf_rc_a", "igf_rc_b", "igf_lpf")
 DRAWN = drawn_cells()
 SAVES_PER_LINE = 8
+
+# the pin receiver, the switch drivers and every device of the switched branches
+BW_PATH = ("xf.xbw.", "xf.xrca.", "xf.xrcb.")
 
 # The instance must match the benches, or the probe names nodes that their runs lack.
 # Batch mode counts a deck without an analysis as failed, so the deck quits after the listing.
@@ -25,7 +28,7 @@ LISTING_DECK = """* whole filter for the gate voltage probe, typical corner
 {includes}
 vdd vdd 0 {{vdd}}
 vin in 0 {{vdd/2}}
-xf vdd 0 in out igf_lpf
+xf vdd 0 in out 0 igf_lpf
 .control
 set num_threads=1
 listing e > {listing}
@@ -74,9 +77,11 @@ def save_text(devices, generator):
     return "\n".join(lines) + "\n"
 
 
-def probe_text(devices, generator):
-    checks = []
+def probe_text(devices, generator, path=BW_PATH):
+    checks, in_path = [], 0
     for name, (drain, gate, source, _) in sorted(devices.items()):
+        grouped = name.startswith(path)
+        in_path += grouped
         for pair, node in (("gs", source), ("gd", drain)):
             expression = difference(gate, node)
             if node == gate or expression is None:
@@ -89,8 +94,17 @@ def probe_text(devices, generator):
                 f"  set vgs_run_pair = {pair}",
                 "end",
             ]
+            if grouped:
+                checks += [
+                    "if vgs_peak gt const.vgs_bw_max",
+                    "  let const.vgs_bw_max = vgs_peak",
+                    f"  set vgs_bw_device = {name}",
+                    "end",
+                ]
     if not checks:
         raise MeasureError("no device has a gate voltage to check")
+    if path and not in_path:
+        raise MeasureError(f"no device lies on the bw path ({', '.join(path)})")
 
     # let creates a vector only in the current plot, so the totals are created while const is current.
     # A plot that lacks one of the nodes stops the run.
@@ -102,6 +116,8 @@ setplot const
 let vgs_max = -1
 let vgs_plots = 0
 let vgs_run = -1
+let vgs_bw_max = -1
+set vgs_bw_device = none
 set vgs_device = none
 set vgs_pair = none
 set vgs_plot = none
@@ -130,6 +146,10 @@ else
   echo "vgs_max = $&const.vgs_max"
   echo "worst gate voltage at $vgs_device ($vgs_pair) in $vgs_plot"
 end
+if const.vgs_plots gt 0 and const.vgs_bw_max ge 0
+  echo "vgs_bw_max = $&const.vgs_bw_max"
+  echo "worst gate voltage of the bw path at $vgs_bw_device"
+end
 .endc
 """
     return head + "\n".join("    " + line for line in checks) + "\n" + tail
@@ -152,7 +172,7 @@ def main():
     try:
         devices = read_listing(os.path.abspath(args.listing or write_listing(folder)))
         generator = "tools/vgs_probe.py from " + ("the listing " + args.listing if args.listing else "the whole filter at tt")
-        probe = probe_text(devices, generator)
+        probe = probe_text(devices, generator, () if args.listing else BW_PATH)
         saves = save_text(devices, generator)
     except MeasureError as error:
         sys.exit(f"vgs_probe: {error}")

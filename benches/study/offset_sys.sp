@@ -6,12 +6,14 @@ igf opamp systematic offset, one follower in position b
 .param vdd=3.3
 .include cells/igf_bias.spice
 .include cells/igf_opamp.spice
-.include cells/igf_lpf.spice
+.include cells/igf_rc_b.spice
+.include cells/igf_bw.spice
 
 vdd vdd 0 {vdd}
 vin src 0 {vdd/2}
 xbias vdd 0 nbias pbias igf_bias
-xrc src inp out 0 igf_lpf_rc_b
+xbw vdd 0 0 sn sp igf_bw
+xrc src inp out 0 vdd sn sp igf_rc_b
 xop vdd 0 nbias pbias inp out out igf_opamp
 
 * filter output load
@@ -43,15 +45,18 @@ end
 let iref_ua = v(xbias.source) / 4.3k * 1e6
 let vos_sys_mv = (v(out) - v(inp)) * 1000
 echo "bias check: reference $&iref_ua uA"
-if not (iref_ua >= 20)
+if iref_ua >= 20
+else
   echo "error: reference current below its band"
   quit 1
 end
-if not (iref_ua <= 80)
+if iref_ua <= 80
+else
   echo "error: reference current above its band"
   quit 1
 end
-if not (abs(vos_sys_mv) <= 100)
+if abs(vos_sys_mv) <= 100
+else
   echo "error: follower off its bias point"
   quit 1
 end

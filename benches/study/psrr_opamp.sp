@@ -6,12 +6,14 @@ igf opamp supply rejection, one follower in position b
 .param vdd=3.3
 .include cells/igf_bias.spice
 .include cells/igf_opamp.spice
-.include cells/igf_lpf.spice
+.include cells/igf_rc_b.spice
+.include cells/igf_bw.spice
 
 vdd vdd 0 dc {vdd} ac 1
 vin src 0 dc {vdd/2} ac 0
 xbias vdd 0 nbias pbias igf_bias
-xrc src inp out 0 igf_lpf_rc_b
+xbw vdd 0 0 sn sp igf_bw
+xrc src inp out 0 vdd sn sp igf_rc_b
 xop vdd 0 nbias pbias inp out out igf_opamp
 
 * filter output load

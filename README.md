@@ -14,6 +14,13 @@ pair device runs at I0 where both pairs conduct, and a lone pair carries 6 to
 resistor, so the opamps' unity-gain frequency tracks 1/(R·C) as the filter's
 poles do.
 
+The pin bw selects a second bandwidth of 10 MHz. In that setting a CMOS switch
+connects a parallel rppd resistor across each of the four filter resistors, so
+the capacitors serve both settings. The switches' gates are driven from levels
+that keep every gate within 3.3 V of a signal node that overshoots the rails
+when the filter clips, and small clamps pull a gate towards its node when that
+node comes within about 0.15 V of the opposite rail.
+
 ```
  in ──R1A──┬──R2A──┬────────┐              ┌──R1B──┬──R2B──┬─────────┐
            │       C2A    ┌─┴─┐            │       │       C2B     ┌─┴─┐
@@ -21,6 +28,7 @@ poles do.
            └──────────────┤   │  │                 └───────────────┤   │  │
                           └───┘◄─┘                                 └───┘◄─┘
  igf_bias ── nbias, pbias ──► both opamps
+ bw ── igf_bw ── sn, sp ──► the switches of R1A, R2A, R1B, R2B (igf_rc_a, igf_rc_b)
  igf_opamp = igf_input ─► igf_summing ─► igf_output
 ```
 
@@ -32,6 +40,7 @@ poles do.
 | vss | supply | ground and substrate |
 | in | input | signal, DC-coupled, centred on vdd/2 by the driver |
 | out | output | drives at most 5 pF in parallel with at least 10 kohm to vdd/2 |
+| bw | input | bandwidth select, CMOS level on vdd: low or open gives 5 MHz, high gives 10 MHz. Thresholds within 0.3·vdd to 0.7·vdd with at least 0.1·vdd of hysteresis; a pull-down of about 1 uA holds an open pin low |
 
 ## Blocks
 
@@ -42,7 +51,9 @@ poles do.
 | igf_summing | cells/igf_summing.spice | self-biased complementary folded cascode at about 2·I0 per branch |
 | igf_output | cells/igf_output.spice | class-AB common-source output at the kit's minimum length, floating class-AB control, cascode compensation of 1.21 pF |
 | igf_opamp | cells/igf_opamp.spice | the three stages above, and a replica input stage on inn that returns the pairs' common-mode current to the folding nodes |
-| igf_lpf | cells/igf_lpf.spice | filter top: igf_bias, two igf_opamp, the two RC sections |
+| igf_bw | cells/igf_bw.spice | pin receiver with hysteresis and its own pull-down, and the drivers of the switch gates sn and sp |
+| igf_rc_a, igf_rc_b | cells/igf_rc_a.spice, cells/igf_rc_b.spice | one biquad's resistors and capacitors, each resistor's parallel resistor with its CMOS switch, the gate feeds and clipping clamps, and the switches' filtered NWell |
+| igf_lpf | cells/igf_lpf.spice | filter top: igf_bias, igf_bw, two igf_opamp, igf_rc_a and igf_rc_b |
 
 Every block is a hand-written SPICE subcircuit, and each device carries the
 reason for its size. The opamp is drawn (the Layout document, and
@@ -50,9 +61,9 @@ layout/igf_opamp.py), and every row, in CI too, runs on the opamp extracted
 from that layout: `make extracted` takes Magic's netlist from `signoff
 extract` and merges its parallel fingers into the schematic's devices
 (tools/merge_fingers.py), and signoff/igf.toml gives that netlist to signoff
-as igf_opamp's own extraction. The bias block, the filter's passives and the
-top level are not drawn yet, and their schematics carry estimated wire loads
-(cparasitic).
+as igf_opamp's own extraction. The bias block, the pin's receiver, the
+filter's passives with their switches and the top level are not drawn yet,
+and their schematics carry estimated wire loads (cparasitic).
 
 model/igf_opamp.va is a Verilog-A behavioural model of igf_opamp, compiled by
 OpenVAF in `make build`. Its parameters (ft and inp's capacitance at 17
