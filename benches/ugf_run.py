@@ -93,6 +93,38 @@ def run(folder, environment, name, text):
     return failed, log, output
 
 
+RAMP_CONTROL = """.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {interval:.4g} {stop:.4g} 0 {maximum:.4g}
+linearize
+wrdata sweep_ramp.txt all
+.endc
+.end
+"""
+# the ramp's rate in V/s, slow enough that every node is at its DC level within a millivolt
+RATE = 1e4
+HOLD = 10e-6
+VCM = re.compile(r"^vcm cm 0 \S+$")
+
+
+def ramp_points(path, grid, top, start):
+    """node voltages at each grid level of a ramp that falls from top at time start"""
+    with open(path) as handle:
+        names = handle.readline().split()
+    rows = np.loadtxt(path, skiprows=1, ndmin=2)
+    if rows.shape[1] != len(names) or not np.all(np.isfinite(rows)) or len(rows) < len(grid):
+        sys.exit(f"error: {path} is garbled, short or holds a non-finite value")
+    keep = [index for index, name in enumerate(names)
+            if index > 0 and "#" not in name and not name.lower().startswith("n.") and name.lower() != "time"]
+    times = start + (top - np.array(grid)) / RATE
+    if times[0] > rows[-1, 0]:
+        sys.exit(f"error: {path} ends before the ramp reaches {grid[0]} V")
+    return {level: {names[index]: float(np.interp(moment, rows[:, 0], rows[:, index])) for index in keep}
+            for level, moment in zip(grid, times)}
+
+
 def read_sweep(path):
     with open(path) as handle:
         names = handle.readline().split()
@@ -118,8 +150,10 @@ def main():
         circuit, control = split_deck(handle.read())
     prologue = [f".include {header}", f".include {netlist}"] + circuit + [f".param bw={setting:g}"]
 
-    # operating points of the whole sweep by continuation, which is fast and sure where
-    # an operating point from scratch at each point often needs source stepping
+    # operating points of the whole range from one slow ramp of the common mode, from mid-supply
+    # up to the top and down to the bottom. igf_bw's outputs rest in the dead band of their
+    # regulators with no DC path, so a DC sweep needs a transient operating point at nearly
+    # every step, while the ramp's capacitors hold them.
     total = int(round((vdd - 2 * MARGIN) / step)) + 1
     grid = [round(MARGIN + step * index, 4) for index in range(total)]
     middle = grid[total // 2]
@@ -127,17 +161,20 @@ def main():
     named = {line.split(")=")[0] for line in copied}
     with open(NODESET) as handle:
         typical = [line.strip() for line in handle if line.startswith(".nodeset") and line.split(")=")[0] not in named]
-    sweep = "\n".join(["* common-mode sweep for nodesets, written by benches/ugf_run.py"] + typical
-                      + prologue + copied) + "\n" + SWEEP_CONTROL.format(middle=middle, top=grid[-1], bottom=grid[0], step=step)
+    top, bottom = grid[-1], grid[0]
+    start = HOLD + (top - middle) / RATE
+    stop = start + (top - bottom) / RATE
+    source = f"vcm cm 0 pwl(0 {middle} {HOLD:.4g} {middle} {start:.6g} {top} {stop:.6g} {bottom})"
+    ramped = [source if VCM.match(line) else line for line in prologue]
+    if ramped == prologue:
+        sys.exit(f"error: {DECK} has no source vcm to ramp")
+    sweep = "\n".join(["* common-mode ramp for nodesets, written by benches/ugf_run.py"] + typical
+                       + ramped + copied) + "\n" + RAMP_CONTROL.format(interval=step / RATE, maximum=step / RATE / 4, stop=stop)
     failed, log, output = run(folder, environment, "ugf_sweep", sweep)
     if failed:
         sys.stderr.write(output[-3000:])
-        sys.exit(f"error: the common-mode sweep failed, see {log}")
-    points = read_sweep(os.path.join(folder, "sweep_up.txt"))
-    points.update(read_sweep(os.path.join(folder, "sweep_down.txt")))
-    missing = [value for value in grid if value not in points]
-    if missing:
-        sys.exit(f"error: the sweep has no operating point at {missing[0]} V")
+        sys.exit(f"error: the common-mode ramp failed, see {log}")
+    points = ramp_points(os.path.join(folder, "sweep_ramp.txt"), grid, top, start)
 
     def point_deck(index):
         nodesets = [f".nodeset v({node})={value:.6g}" for node, value in sorted(points[grid[index]].items())]

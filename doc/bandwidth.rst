@@ -120,10 +120,15 @@ within about 0.3 V of vss at 3.6 V, and a PMOS clamp does the same for the
 PMOS gate near vdd. A conducting clamp pulls the gate towards its node, which
 keeps an on switch within 3.3 V when the filter clips and never turns an off
 switch on. The clamps take their gate levels from a string of one PMOS diode,
-200 kohm and one NMOS diode per section (5 to 11 uA), whose diodes are 160
-times the clamps. A clamp draws about 60 nA with its node at the string's
-level, and about 0.5 uA at 0.2 V from the rail, where the ugf rows end, which
-moves a follower by about 1 mV.
+200 kohm and one NMOS diode per section (5 to 11 uA), whose diodes are 20
+times the clamps. A clamp draws a fraction of a microampere with its node at
+the string's level, and more, exponentially, beyond it. With a DC input
+within 0.3 V of a rail at 3.6 V and bw high, where the ugf rows end, an on
+gate at the rail is pulled towards its node only as far as that current
+allows. Estimated from the clamp's size, not simulated, the gate stays within
+3.3 V at ff_3v6_125c and reaches about 3.33 V at ss, 3.6 V, -40 C, where the
+clamp's level lies nearer the rail. No row holds that state, and it is listed
+in ``signoff/pending``.
 
 The PMOS switches' NWell is fed from vdd through 500 kohm with 3.4 pF to vss,
 a 94 kHz pole. With a pole at 1.6 MHz the 5 MHz setting's supply rejection
@@ -134,65 +139,60 @@ Pin receiver and drivers
 ------------------------
 
 An NMOS pair compares bw with a tap of an rppd string, so both thresholds
-are ratios of vdd. The pair steers one current of about 5 uA into a high-state
-or a low-state branch. A long NMOS whose gate follows sn shorts the bottom of
-the string once sn is high, which gives the hysteresis. The pull-down on bw is
-a long NMOS of 4/10 um at about 1 uA on the block's own bias string, behind a
-cascode, and nothing else of the macro sees the pin.
+are ratios of vdd. The pair steers one current of about 5 uA into a
+high-state or a low-state branch, and the pin device is cascoded so that it
+sees at most 2.3 V with bw at either rail. The pull-down on bw is a long NMOS
+of 4/10 um at about 1 uA on the block's own bias string, behind a cascode,
+and nothing else of the macro sees the pin.
 
-Each state's current biases small amplifiers that hold sn at 0.17·vdd or at a
-filtered vdd, and sp at 0.79·vdd; in the high state the sp pull-down is forced
-on. The references are rppd and MIM low-passes from vdd. Each amplifier drives
-a helper device through a 1:25 or 1:40 mirror, and a bleed and a pair ratio
-give the two helpers of a node a dead band of a few millivolts. At rest both
-helpers are off, so the supply's ripple reaches sn and sp only through the
-filtered references, 32 to 58 dB down at 1 MHz. A clamp current pushes the
-node to the edge of the band, and the helper then delivers up to about
-100 uA. Every helper, current copy and pin device is cascoded from taps of
-the bias string, the amplifiers read sn and sp through clippers, and keepers
-hold the nodes between two off devices, so that no device of the block sees
-more than 3.3 V at 3.6 V. The block draws 49 uA at typical.
-
-The figures of igf_bw alone, from runs of the cell by hand on the schematic
-with sn and sp loaded by 200 kohm feeds into 60 fF, are given below. The pin
-rows in the sign-off run load it with both sections instead.
+A second string sets lo (0.17·vdd), p79 (0.79·vdd) and hi (0.83·vdd). The
+high-state current, through 400 kohm to lo, makes a logic level between lo
+and hi, and two inverters between those rails make the signals low and high,
+so no gate of the logic sees more than 0.66·vdd. The outputs are four pass
+devices.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 16 28 28 28
 
-   * - Figure
-     - tt_3v3_27c
-     - ss_3v0_m40c
-     - ff_3v6_125c
-   * - settling of sn and sp to 5% after a pin edge
-     - 0.22 us
-     - 0.21 us
-     - 0.21 us
-   * - start-up on a 1 us ramp, after vdd reaches 90%
-     - 3.9 us
-     - 4.9 us
-     - 3.2 us
-   * - vdd to sn and sp at 1 MHz, low setting
-     - -32.6, -39.5 dB
-     - -34.5, -40.0 dB
-     - -58.0, -29.5 dB
-   * - vdd to sn and sp at 1 MHz, high setting
-     - -35.5, -58.7 dB
-     - -37.2, -57.5 dB
-     - -32.4, -58.2 dB
-   * - largest gate voltage, pin edges
-     - below 3.0 V
-     - below 3.0 V
-     - below 3.0 V
+   * - Device
+     - Connects
+     - Gate
+     - Conducts
+   * - xpn
+     - sn to vdd
+     - lo or vdd, from an inverter between lo and vdd
+     - 10 MHz
+   * - xnn
+     - sn to lo
+     - low
+     - 5 MHz
+   * - xnp
+     - sp to vss
+     - vss or hi, from an inverter between vss and hi
+     - 10 MHz
+   * - xpp
+     - sp to p79
+     - high
+     - 5 MHz
 
-At ss, 3.6 V, -40 C the largest gate voltage of the block on a pin edge is
-3.24 V, on the sn high-state pair (xhda, gate-drain), above the 3.1 V aim and
-within the 3.3 V limit. The dead bands are of the order of the pairs' offsets,
-and the block's mismatch was not run alone; in the sign-off run the offset
-and THD rows under mismatch include it.
+Every gate lies within 3.0 V of every terminal of its device in either state
+at 3.6 V, and the largest gate-source or gate-drain voltage of the block
+while bw ramps from vss to vdd and back at ff_3v6_125c is 2.99 V (the pin
+bench's run, with every node saved). The high state shorts the bottom of the
+threshold string to lo, which gives the hysteresis. Both outputs have a DC
+path in either state, so every operating point of the filter is found by
+Newton from the nodesets. The block draws 49 uA at typical in the 5 MHz
+setting and 54 uA in the 10 MHz setting (operating points of the cell alone).
+
+sn and sp carry the supply's ripple, vdd itself in the 10 MHz setting and
+fractions of it in the 5 MHz setting. Through the off switches' overlap
+capacitance this costs about 3 dB of the 5 MHz setting's supply rejection
+(section Figures), and the aim of 45 dB holds.
 
 Figures
 -------
 
-.. include:: bandwidth_figures.rst
+The rows of the 10 MHz setting and the specification's rows with the switches
+in place are given in the README (section Results), each with the run that
+made it.

@@ -10,7 +10,12 @@ outside ``signoff/``, so CI does not run it:
 - igf_opamp: the ugf bench, both filter positions (and B unloaded for the
   phase margin);
 - igf_bias: the startup bench, 1 us and 100 us supply ramps;
-- the filter: the ac bench.
+- the filter: the ac bench, in both bandwidth settings;
+- igf_bw: the pin bench.
+
+The second bandwidth added the crossing ss_3v6_m40c (slow transistors at the
+highest supply and cold, where the switches' gate drive at mid-supply is
+weakest against their thresholds).
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +132,69 @@ The earlier run, ``IGF_JOBS=1 make crossings`` on the schematic of revision
 drawn, and with the stages' estimated wire loads), read the same verdict,
 with the ugf variation at most 20.7% (ss_3v0_125c) and the least phase margin
 60.2 deg (tt_bcs_3v3_27c).
+
+Second bandwidth
+----------------
+
+The ac and pin benches were run at every crossing on the extracted opamp with
+the cells of the revision that added the second bandwidth, by
+``signoff sim benches/study/crossings.toml ac --corner C --at bw=0,1`` and
+``signoff sim benches/study/crossings.toml pin --corner C``. The ugf and
+startup benches were not run again at the crossings for that revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 16 16 14 14
+
+   * - Crossing
+     - Edge, 5 MHz setting (MHz)
+     - Edge, 10 MHz setting (MHz)
+     - Rising threshold (vdd)
+     - Falling threshold (vdd)
+     - Hysteresis (vdd)
+   * - ss_3v6_m40c
+     - 4.04
+     - 8.46
+     - 0.556
+     - 0.421
+     - 0.134
+   * - sf_3v3_27c
+     - 4.81
+     - 10.03
+     - 0.559
+     - 0.425
+     - 0.134
+   * - fs_3v3_27c
+     - 4.81
+     - 10.04
+     - 0.555
+     - 0.421
+     - 0.135
+   * - ss_3v0_125c
+     - 4.67
+     - 9.57
+     - 0.564
+     - 0.426
+     - 0.137
+   * - ff_3v0_m40c
+     - 4.86
+     - 10.18
+     - 0.557
+     - 0.422
+     - 0.135
+   * - tt_wcs_3v3_27c
+     - 3.99
+     - 8.33
+     - 0.557
+     - 0.423
+     - 0.134
+   * - tt_bcs_3v3_27c
+     - 5.90
+     - 12.33
+     - 0.557
+     - 0.423
+     - 0.134
+
+Every figure lies within its row (edge 3.8 to 6.5 MHz and 7.6 to 13 MHz,
+thresholds 0.3 to 0.7·vdd, hysteresis at least 0.1·vdd). At ss_3v6_m40c the
+10 MHz edge reads 8.46 MHz, 11% above its limit.

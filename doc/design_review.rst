@@ -257,7 +257,7 @@ another run.
        at mid-supply at ss_3v0_m40c, so the 10 MHz edge falls and Ron swings
        20:1 with the signal.
      - serious
-     - The on levels are the rails (sn at a filtered vdd, sp at vss). Each
+     - The on levels are the rails (sn at vdd, sp at vss). Each
        resistor has a parallel branch with its switch in series, so Ron is
        diluted. The DC resistance of section A moves by 2.6% over 0.2 V to
        vdd-0.2 V at ss_3v0_m40c and by 2.8% at ss, 3.6 V, -40 C in the
@@ -275,12 +275,12 @@ another run.
        ``vgs_bw_max_clip_10m``
    * - Supply rejection through the switches' gates and NWells.
      - serious
-     - sn and sp come from filtered references inside igf_bw, 32 to 58 dB
-       below the supply at 1 MHz in runs of the cell alone. The NWell of the
-       PMOS switches is fed through 500 kohm with 3.4 pF. The switches sit at
-       the low-impedance end of their branch. The sum of C·Rt over the switch
-       terminals was not computed; the psrr bench in both settings judges the
-       result.
+     - The NWell of the PMOS switches is fed through 500 kohm with 3.4 pF,
+       a 94 kHz pole, and the switches sit at the low-impedance end of their
+       branch. sn and sp are not filtered: in the 5 MHz setting they reach
+       the signal only through the off switches' overlap capacitance, which
+       costs about 3 dB at 1 MHz. The sum of C·Rt over the switch terminals
+       was not computed; the psrr bench in both settings judges the result.
      - rows ``psrr`` and ``psrr_10m`` at every corner
    * - The 10 MHz target ignored the recorded RC spread.
      - serious

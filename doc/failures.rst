@@ -940,8 +940,10 @@ With the PMOS switches' NWell fed from vdd through 100 kohm and 1 pF, a
 well at a quiet level gave 50.8 dB again, and quieting the clamp levels gave
 nothing, so the P+ junctions of the off switches carried the well's ripple
 into mid and inp. The well is now fed through 500 kohm with 3.4 pF, a 94 kHz
-pole, and the setting reads 50.6, 50.1 and 51.0 dB at the three corners with
-the switch levels filtered as igf_bw filters them.
+pole. With sn and sp filtered at 160 kHz by a stand-in for igf_bw the setting
+read 50.6, 50.1 and 51.0 dB at the three corners, and with the igf_bw of this
+revision, whose levels are not filtered, 47.9, 47.7 and 48.0 dB (``signoff sim
+signoff/igf.toml psrr`` at each corner).
 
 Second bandwidth: gate stress after a clamp let go
 --------------------------------------------------
@@ -953,8 +955,13 @@ clamp currents raised the shared sp through a stand-in driver of 100 kohm.
 When the input stepped to vss, mid B fell to -0.18 V within 0.2 us while the
 gate decayed over microseconds. With a driver that holds sp against the clamp
 currents the gate returns within the feed's 60 ns, and the same bench read
-3.17 V (5 MHz) and 3.20 V (10 MHz). igf_bw holds sn and sp against up to
-100 uA for that reason.
+3.17 V (5 MHz) and 3.20 V (10 MHz). igf_bw's outputs hold sn and sp against
+the clamp currents for that reason: xpn and xnp in the 10 MHz setting, and the
+level string's 15 kohm taps in the 5 MHz setting. The clamps were then made
+four times wider, because the first size let the gate fall only 0.15 V with
+the node at the rail (3.52 V on the PMOS switch of R1A at ff_3v6_125c in the
+10 MHz setting), and with the igf_bw of this revision the bench reads 3.27 and
+3.26 V at ff_3v6_125c.
 
 Second bandwidth: clamps drawing current at the ends of the ugf sweep
 ---------------------------------------------------------------------
@@ -963,10 +970,14 @@ A clamp that pulls an on gate fully down whenever its node lies within 0.3 V
 of the opposite rail would draw (vdd - node)/200 kohm, about 15 uA, into mid A
 and mid B at the ends of the ugf sweep at 3.6 V, and move each follower by
 about 40 mV against the bench's 10 mV bias check. The clamps are therefore
-160 times smaller than the diodes that set their level, so a clamp carries
-about 60 nA at that level and 0.5 uA at 0.2 V from the rail, enough to pull an
-on gate down by about 0.1 V there and fully down when the node reaches the
-rail.
+sized against the diodes that set their level (1/160 at first, 1/20 now), so
+that a clamp draws a fraction of a microampere with its node at the string's
+level and grows exponentially beyond it. The sizing is a trade between that
+current and the clip rows (entry above). With a DC input within 0.3 V of a
+rail at 3.6 V and bw high, an on gate at the rail is estimated, not simulated,
+to reach about 3.33 V at ss, 3.6 V, -40 C before its clamp takes over. No row
+holds that state, which the project's 3.3 V derating covers, and it is listed
+as open.
 
 Second bandwidth: THD of the 10 MHz setting at ss_3v0_m40c
 ----------------------------------------------------------
@@ -985,16 +996,31 @@ With igf_bw in the filter the operating point of the ac bench needed gmin
 stepping and took 45 s at typical in place of 1.4 s, and 69 s in the
 10 MHz setting. The nodesets now cover igf_bw's nodes and carry a term in the
 setting (``make nodesets`` fits each node over the three corners in both
-settings), and the bench takes 1.4 s again. The same nodesets stop the
-operating point at the crossing ss, 3.6 V, -40 C, where a fit made at 3.6 V
-only for fast transistors lies too far away. The ac deck there without its
-nodesets reached its operating point by gmin stepping and read 4.04 MHz in
-the 5 MHz setting and 8.46 MHz in the 10 MHz setting.
+settings), and the bench takes 1.4 s again. With the first igf_bw the same
+nodesets stopped the operating point at the crossing ss, 3.6 V, -40 C; with
+the igf_bw of this revision the crossing's ac bench reaches it by Newton
+(Crossings document).
 
-Pin receiver: design failures
------------------------------
+Pin receiver with regulated outputs
+-----------------------------------
 
-These were met while igf_bw was designed, in runs of the cell alone.
+The first igf_bw held sn and sp with small amplifiers, each driving two
+helper devices with a dead band of a few millivolts between them, so that at
+rest both helpers were off and the supply reached sn and sp only through
+filtered references (32 to 58 dB down at 1 MHz). It met its own figures, but
+at rest sn and sp had no DC path. In the whole-filter sign-off run at
+ss_3v0_m40c every operating point by Newton failed, and the ugf bench's DC
+sweep needed a transient operating point at nearly every step, about two
+minutes a point. A small sink on sn to engage its loop made the operating
+point converge and slowed every transient step. The block was redrawn with
+plain pass devices from vdd, vss and a resistor string (section Pin receiver
+and drivers of the Second bandwidth document), which have a DC path in either
+state. The rejection that the regulators bought was 3 dB in the 5 MHz
+setting, and the simpler block's figures are in the README.
+
+The first block's own failures, met in runs of that cell alone, are kept
+below because its comparator, pull-down and bias string are the ones in the cell
+now.
 
 - A net named gnd inside the subcircuit was joined to the global ground by
   ngspice. The nets are named gsd and gsu.
