@@ -4,7 +4,7 @@ igf bw pin thresholds and hysteresis
 .include $ROOT/cells/igf_rc_b.spice
 
 vdd vdd 0 {vdd}
-* a slow ramp up and down, slow enough that sn follows within a few mV of bw
+* a slow ramp up and down rather than a DC sweep, whose steps let the comparator trip early
 vbw drive 0 pwl(0 0 100u {vdd} 200u 0)
 rbw drive bw 1k
 cbw bw 0 1p

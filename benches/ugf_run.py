@@ -168,8 +168,10 @@ def main():
     ramped = [source if VCM.match(line) else line for line in prologue]
     if ramped == prologue:
         sys.exit(f"error: {DECK} has no source vcm to ramp")
+    # the run holds the bottom for a while, so the last grid level lies inside the record
     sweep = "\n".join(["* common-mode ramp for nodesets, written by benches/ugf_run.py"] + typical
-                       + ramped + copied) + "\n" + RAMP_CONTROL.format(interval=step / RATE, maximum=step / RATE / 4, stop=stop)
+                       + ramped + copied) + "\n" + RAMP_CONTROL.format(interval=step / RATE, maximum=step / RATE / 4,
+                                                                         stop=stop + HOLD)
     failed, log, output = run(folder, environment, "ugf_sweep", sweep)
     if failed:
         sys.stderr.write(output[-3000:])

@@ -1,6 +1,6 @@
 .subckt igf_bw vdd vss bw sn sp
 
-* bias: I0 about 5 uA at tt (3.6 at ss, 5.5 at ff) from one rppd string
+* bias: I0 about 5 uA at tt from one rppd string
 xrb1 vdd vcn vss rppd w=0.5u l=500u b=0 ; 260 kohm, puts vcn near 0.6 vdd
 xrb2 vcn vcp vss rppd w=0.5u l=385u b=0 ; 200 kohm
 xrb3 vcp nb vss rppd w=0.5u l=58u b=0 ; 30 kohm, vcp about 1 V, gate of the pmos cascode

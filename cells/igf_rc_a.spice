@@ -10,7 +10,7 @@ xc2 inp vss cap_cmim w=61.5u l=61.5u ; 5.67 pF, sets q 0.541 with the off branch
 * Each switch sits at the low-impedance end of its branch, so that the charge of its
 * junctions and channel reaches the section through the branch resistor.
 xp1 x1 mid vss rppd w=2u l=33.7u b=0 ; 4.40 kohm, halves the section with the switch's ron, 10 MHz at tt_3v3_27c on the extracted opamp
-xsn1 in gn1 x1 vss sg13_hv_nmos w=20u l=0.45u ng=4 ; ron about 200 ohm with xsp1 at mid-supply, ss_3v0_m40c
+xsn1 in gn1 x1 vss sg13_hv_nmos w=20u l=0.45u ng=4 ; ron about 170 ohm with xsp1 at mid-supply, ss_3v0_m40c
 xsp1 in gp1 x1 well sg13_hv_pmos w=40u l=0.4u ng=8 ; twice xsn1 for the hole mobility
 xp2 x2 inp vss rppd w=2u l=33.7u b=0 ; as xp1
 xsn2 mid gn2 x2 vss sg13_hv_nmos w=20u l=0.45u ng=4 ; as xsn1
@@ -31,8 +31,7 @@ xcgp2 gp2 vss cap_cmim w=14u l=14u ; as xcgn1
 * clipping clamps
 * A clamp conducts once its switch's node comes within about 0.3 V of a rail at 3.6 V,
 * where a gate at the opposite rail would pass 3.3 V, and pulls the gate towards that node.
-* Its current at 0.2 V from the rail, where the ugf rows end, stays under 0.5 uA.
-xcn1 gn1 cn in vss sg13_hv_nmos w=1u l=1u ; 1/20 of xdn, about 0.4 uA with in at lc and 6 uA at vss, ff_3v6_125c
+xcn1 gn1 cn in vss sg13_hv_nmos w=1u l=1u ; 1/20 of xdn, so it carries a twentieth of the string's current with in at lc
 xcp1 gp1 cp in well sg13_hv_pmos w=2u l=1u ; 1/20 of xdp, as xcn1
 xcn2 gn2 cn mid vss sg13_hv_nmos w=1u l=1u ; as xcn1
 xcp2 gp2 cp mid well sg13_hv_pmos w=2u l=1u ; as xcp1

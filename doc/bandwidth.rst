@@ -59,55 +59,64 @@ terminal lies on opamp B's inp. Its far terminal still reaches inp through the
 through that resistor. C2A and C2B were reduced by 60 fF to take back the off
 branches' junctions, which had moved the 5 MHz edge from 4.83 to 4.73 MHz at
 typical. The parallel resistors are equal, 4.40 kohm each, sized for a 10 MHz
-edge at typical on the extracted opamp. The 10 MHz setting then peaks by
-0.06 dB at typical, so no ratio between R1's and R2's branches was needed.
+edge at typical on the extracted opamp. The 10 MHz setting then peaks by about
+0.06 dB at typical (ac bench), so no ratio between the branches of R1 and R2
+was needed.
 
-The resistance of section A from in to inp, taken by ``make section-r``
-(tools/section_r.py, schematic, revision of this document) over 0.2 V to
-vdd-0.2 V, moves as follows. The 9% margin of the 10 MHz edge to its limit at
-ss_3v0_m40c is the budget for it.
+The DC resistance of section A from in to inp (R1A and R2A with their
+branches), taken by ``make section-r`` (tools/section_r.py, schematic cells of
+the revision that added the second bandwidth) from the difference of two DC
+sweeps 20 mV apart, moves as follows. The 9% margin of the 10 MHz edge to its
+limit at ss_3v0_m40c is the budget for the spread within the 2 Vpp swing.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 16 20 20 20
+   :widths: 22 12 16 25 25
 
    * - Corner
      - Setting
      - At vdd/2
-     - Least to largest
-     - Spread
+     - Within vdd/2 ± 1 V
+     - Over 0.2 V to vdd-0.2 V
    * - ss_3v0_m40c
      - 10 MHz
-     - 5183 ohm
-     - 5104 to 5237 ohm
-     - 2.6%
+     - 5182 ohm
+     - 5132 to 5236 ohm, 2.0%
+     - 4817 to 5236 ohm
    * - ss, 3.6 V, -40 C
      - 10 MHz
-     - 5151 ohm
-     - 5055 to 5199 ohm
-     - 2.8%
+     - 5150 ohm
+     - 5130 to 5199 ohm, 1.4%
+     - 4291 to 5199 ohm
    * - tt_3v3_27c
      - 10 MHz
      - 4749 ohm
-     - 4667 to 4781 ohm
-     - 2.4%
+     - 4722 to 4781 ohm, 1.2%
+     - 4248 to 4781 ohm
    * - ff_3v6_125c
      - 10 MHz
      - 4366 ohm
-     - 4284 to 4381 ohm
-     - 2.2%
+     - 4352 to 4381 ohm, 0.7%
+     - 3885 to 4381 ohm
+   * - ss_3v0_m40c
+     - 5 MHz
+     - 10887 ohm
+     - 10887 ohm
+     - 10049 to 10887 ohm
    * - ff_3v6_125c
      - 5 MHz
      - 9179 ohm
-     - 5904 to 9179 ohm
-     - 36%
+     - 9179 ohm
+     - 6668 to 9179 ohm
 
-In the 5 MHz setting at ff_3v6_125c the off PMOS switches conduct once the
-signal is within 0.35 V of vdd, because 0.79·vdd leaves them 0.56 V of
-gate-source voltage against a threshold of about 0.55 V at 125 C. The
-section's resistance falls by 36% at 0.2 V from vdd. This lies outside the
-2 Vpp swing (2.8 V at most at 3.6 V), and the ugf rows, which sweep that far,
-are met (section Figures).
+Within the swing the spread comes from the switches' on-resistance alone.
+Outside it the clamps (section Gate feeds and clamps) draw a current that
+grows exponentially as the node nears a rail, which appears as a conductance
+in parallel with the section, and at ff_3v6_125c in the 5 MHz setting the off
+PMOS switches also conduct near vdd, because 0.79·vdd leaves them 0.56 V of
+gate-source voltage at 0.2 V from vdd against a threshold of about 0.55 V at
+125 C. Both lie outside the 2 Vpp swing, and the ugf rows, which sweep that
+far, judge their effect on the opamps.
 
 Gate feeds and clamps
 ---------------------

@@ -259,8 +259,8 @@ another run.
      - serious
      - The on levels are the rails (sn at vdd, sp at vss). Each
        resistor has a parallel branch with its switch in series, so Ron is
-       diluted. The DC resistance of section A moves by 2.6% over 0.2 V to
-       vdd-0.2 V at ss_3v0_m40c and by 2.8% at ss, 3.6 V, -40 C in the
+       diluted. The DC resistance of section A moves by 2.0% within
+       vdd/2 ± 1 V at ss_3v0_m40c and by 1.4% at ss, 3.6 V, -40 C in the
        10 MHz setting (``make section-r``), against a 9% margin of the edge.
      - rows ``edge_10m`` and ``thd_10m`` at every corner, ``make section-r``,
        ``make crossings`` (edge_10m at ss_3v6_m40c)

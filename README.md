@@ -163,6 +163,7 @@ Other targets:
 |---|---|
 | `make gmid` | gm/ID, current density, gds and Cgg tables of sg13_hv_nmos and sg13_hv_pmos at the three corners, in build/gmid |
 | `make gm` | the input stage's gm and folding-node currents over common mode in 10 mV steps at the three corners, with the real reference, in build/gm: plateaus, middle, each hand-over's peak and the rail ends. `UGF=FOLDER` splits ft the same way from a ugf run per corner, and prints each cause's share |
+| `make section-r` | the DC resistance of section A over the signal level in both settings, at the slow corners that bound the switches' gate drive and at the locked corners, in build/section_r |
 | `make offset-sys` | systematic offset of one follower in position B at the three corners, from operating points found by Newton |
 | `make offset-shares` | one-sigma offset of one follower with the mismatch of one block at a time (30 fixed seeds), at mid common mode and where each pair works alone |
 | `make nodesets` | rewrites benches/nodesets.inc, the operating-point fit that the offset, THD and bias-check decks start from; run it after every cell change |
@@ -186,6 +187,7 @@ project, and the row or check named must then fail.
 | start-up injector wired to nbias instead of pbias | tests/faults/startup_injector_node.patch | startup (1000 us at tt) |
 | the via from the output stage up to the out port line left out of the layout script, so out opens | tests/faults/layout_out_via.patch (in signoff/opamp.toml, rebuilt by `make build`) | lvs of the drawn opamp |
 | the model's gm taken as ft·cc with ft in hertz, so its unity-gain frequency is 2·pi too low | tests/faults/model_gm_in_hertz.patch (rebuilt by `make build extracted`) | model_edge |
+| the gate feeds of the switch across R1B take sp and sn the wrong way round, so that switch stays off in the 10 MHz setting | tests/faults/bw_switch_feeds_swapped.patch | edge_10m |
 
 ## Tools
 
@@ -212,6 +214,8 @@ stands in `signoff/pending`, each row with its reason.
   main curves.
 - doc/model.rst: the behavioural model, its parameters and its agreement
   with the transistors.
+- doc/bandwidth.rst: the second bandwidth, its switches, clamps and pin
+  receiver.
 - doc/model_records.rst: the long records on the model.
 - measure/README.md: the measurement code and the data files that the benches
   write.
