@@ -982,12 +982,13 @@ as open.
 Second bandwidth: THD of the 10 MHz setting at ss_3v0_m40c
 ----------------------------------------------------------
 
-The 10 MHz setting reads -47.5 dBc of THD at ss_3v0_m40c against the -46 dBc
-row and a -50 dBc aim, with the second and third harmonics leading. Doubling
-both switches (40/0.45 and 80/0.4 um) gave -49.2 dBc and moved the 5 MHz edge
-at ss from 4.03 to 3.99 MHz with the added junctions, so the switches were
-kept at their size and the aim is missed; the rest of the distortion comes
-from the opamps driving the halved resistors.
+With the switch gates at 0.95·vdd and 0.05·vdd, from a stand-in for igf_bw
+that kept the on gates inside the rails, the 10 MHz setting read -47.5 dBc of
+THD at ss_3v0_m40c against the -46 dBc row and a -50 dBc aim, with the second
+and third harmonics leading. Doubling both switches (40/0.45 and 80/0.4 um)
+gave -49.2 dBc and moved the 5 MHz edge at ss from 4.03 to 3.99 MHz with the
+added junctions. The switches kept their size, and the on gates went to the
+rails instead; the CI run of revision 04c8fba reads -50.5 dBc there.
 
 Second bandwidth: slow operating points with the pin receiver
 -------------------------------------------------------------

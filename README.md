@@ -19,7 +19,7 @@ connects a parallel rppd resistor across each of the four filter resistors, so
 the capacitors serve both settings. The switches' gates are driven from levels
 that keep every gate within 3.3 V of a signal node that overshoots the rails
 when the filter clips, and small clamps pull a gate towards its node when that
-node comes within about 0.15 V of the opposite rail.
+node comes within about 0.3 V of the opposite rail at 3.6 V.
 
 ```
  in ──R1A──┬──R2A──┬────────┐              ┌──R1B──┬──R2B──┬─────────┐
@@ -75,49 +75,84 @@ on the extracted opamp, on the schematic and on the model.
 
 ## Results
 
-The figures below come from `signoff run signoff/igf.toml` on a clean clone
-of revision 37f06a0, read from build/signoff/igf/spec/values.csv. Both
-opamps are simulated from the netlist extracted from the drawn opamp
-(capacitance only, fingers merged), and the bias block and the filter's
-passives from their schematics with estimated wire loads; signoff's own
-table calls every row "on the schematic", because igf_bias has no layout.
-The model row compares the behavioural model's edge with the transistors' in
-the model bench of the same run. "A" and "B" are the
-two opamps' filter positions. Rows marked open stand in `signoff/pending`
-with their reason.
+The figures below come from `signoff run signoff/igf.toml` in `bash .ci/run`
+on a clean clone of revision 04c8fba, read from
+build/signoff/igf/spec/values.csv and, for the ugf bench's two positions, from
+its command log. Both opamps are simulated from the netlist extracted from the
+drawn opamp (capacitance only, fingers merged), and the bias block, the pin
+receiver and the filter's passives with their switches from their schematics
+with estimated wire loads; signoff's own table calls every row "on the
+schematic", because those blocks have no layout. The specification's rows are
+judged in the 5 MHz setting, with the switches in place and off. The model
+row compares the behavioural model's edge with the transistors' in the model
+bench of the same run. "A" and "B" are the two opamps' filter positions. Rows
+marked open stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c | Status |
 |---|---|---|---|---|---|
-| ugf variation over 0.2 V to vdd-0.2 V, A / B | at most 25% | 11.4 / 11.5% | 10.4 / 9.2% | 14.6 / 15.1% | met |
-| phase margin, least of A, B and B unloaded | at least 55 deg | 62.1 | 65.0 | 56.6 | met |
-| -3 dB edge | 3.8 to 6.5 MHz | 4.83 | 4.04 | 5.82 | met |
-| supply rejection at 1 MHz | at least 34 dB | 50.8 | 50.3 | 51.3 | met |
-| supply rejection at 10 MHz (stretch) | at least 20 dB | 41.7 | 41.7 | 41.0 | met |
-| THD, 1 MHz, 2 Vpp | at most -46 dBc | -51.1 | -53.1 | -50.4 | met |
-| output noise, 1 kHz to 5 MHz | at most 250 uVrms | 93.2 | 91.8 | 92.2 | met |
-| output offset, \|mean\| + 3 sigma, 30 seeds | at most 20 mV | 6.5 | 6.0 | 7.1 | met |
-| supply current, typical | at most 5 mA | 2.23 | | | met |
+| ugf variation over 0.2 V to vdd-0.2 V, A / B | at most 25% | 11.6 / 11.3% | 10.6 / 9.1% | 14.5 / 14.3% | met |
+| phase margin, least of A, B and B unloaded | at least 55 deg | 61.9 | 64.8 | 56.4 | met |
+| -3 dB edge | 3.8 to 6.5 MHz | 4.81 | 4.03 | 5.79 | met |
+| supply rejection at 1 MHz | at least 34 dB | 47.9 | 47.7 | 48.0 | met |
+| supply rejection at 10 MHz (stretch) | at least 20 dB | 41.8 | 41.7 | 41.1 | met |
+| THD, 1 MHz, 2 Vpp | at most -46 dBc | -51.1 | -53.2 | -50.4 | met |
+| output noise, 1 kHz to 5 MHz | at most 250 uVrms | 93.0 | 91.6 | 92.0 | met |
+| output offset, \|mean\| + 3 sigma, 30 seeds | at most 20 mV | 8.6 | 8.2 | 9.0 | met |
+| supply current, typical | at most 5 mA | 2.29 | | | met |
 | start-up after a 1 us or 100 us ramp | at most 10 us | 0 | 0 | 0 | met |
 | passband gain at 1 MHz, whole filter from power-up | -0.3 to 0.3 dB | -0.05 | | | met |
 | 20 MHz rejection, whole filter from power-up | at least 30 dB | 48.2 | 54.2 | 41.6 | met |
-| model edge against transistors | within 5% | -0.16% | -0.10% | -0.20% | met |
+| model edge against transistors | within 5% | -0.16% | -0.11% | -0.21% | met |
 
-The ugf variation's stretch aim of 12% is missed at ff_3v6_125c (15.1%).
+The ugf variation's stretch aim of 12% is missed at ff_3v6_125c (14.5%).
+Against the run before the second bandwidth (revision 37f06a0) the supply
+rejection at 1 MHz fell by about 3 dB, through the switches' levels, and the
+offset rose by about 2 mV.
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c | Status |
 |---|---|---|---|---|---|
-| largest gate voltage, start-up ramps | at most 3.3 V | 2.22 | 2.00 | 2.51 | met |
-| largest gate voltage, two-tone run | at most 3.3 V | 2.22 | 2.00 | 2.51 | met |
-| largest gate voltage, input stepped to each rail | at most 3.3 V | 3.42 | 3.12 | 3.68 | open |
+| largest gate voltage, start-up ramps | at most 3.3 V | 2.79 | 2.55 | 3.04 | met |
+| largest gate voltage, two-tone run | at most 3.3 V | 2.79 | 2.55 | 3.04 | met |
+| largest gate voltage, input stepped to each rail | at most 3.3 V | 3.36 | 3.09 | 3.56 | open |
 | supply current after a dip to 2.0 V over before | at most 1.05 | 1.00 | 1.00 | 1.00 | met |
-| THD under mismatch, worst of 5 seeds | at most -46 dBc | -46.6 | -50.6 | -46.9 | met |
+| THD under mismatch, worst of 5 seeds | at most -46 dBc | -47.5 | -51.3 | -47.9 | met |
 | change of inp's capacitance over 0.2 V to vdd-0.2 V, opamp B | at most 75 fF | 68.1 | 66.4 | 71.1 | met |
 
 A start-up time of 0 means that the reference and both followers had settled
 before vdd reached 90% of its final value. An "open" row means that the
 verdict is SIGNOFF OPEN, not PASS.
+
+Rows of the 10 MHz setting (bw high), from the same run. The largest gate
+voltage of the bw path counts only igf_bw and the switches, feeds and clamps
+of igf_rc_a and igf_rc_b; the opamps' figure is the row above.
+
+| Row | Limit | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c | Status |
+|---|---|---|---|---|---|
+| -3 dB edge | 7.6 to 13 MHz | 10.03 | 8.38 | 12.10 | met |
+| ugf variation, A / B | at most 25% | 11.9 / 11.0% | 10.9 / 9.9% | 14.2 / 13.9% | met |
+| phase margin, least of A, B and B unloaded | at least 55 deg | 78.4 | 79.9 | 74.8 | met |
+| supply rejection at 1 MHz | at least 34 dB | 53.3 | 53.1 | 53.4 | met |
+| THD, 1 MHz, 2 Vpp | at most -46 dBc | -55.1 | -50.5 | -57.9 | met |
+| output noise, 1 kHz to 10 MHz | at most 250 uVrms | 126.8 | 123.0 | 124.1 | met |
+| passband gain at 1 MHz, whole filter from power-up | -0.3 to 0.3 dB | -0.005 | -0.001 | -0.004 | met |
+| 40 MHz rejection, whole filter from power-up | at least 30 dB | 48.4 | 53.3 | 42.1 | met |
+| model edge against transistors | within 5% | 0.02% | 0.24% | -0.21% | met |
+| start-up, powered up with bw high | at most 10 us | 0 | 0 | 0 | met |
+| largest gate voltage of the bw path, two tones, 5 / 10 MHz | at most 3.3 V | 2.79 / 2.75 | 2.55 / 2.50 | 3.04 / 2.99 | met |
+| largest gate voltage of the bw path, input stepped to each rail, 5 / 10 MHz | at most 3.3 V | 3.03 / 3.02 | 2.76 / 2.78 | 3.27 / 3.26 | met |
+| settling after bw changes, 1 MHz 1 Vpp running | at most 2 us | 0.28 | 0.33 | 0.23 | met |
+| supply current after the changes over before | at most 1.05 | 1.00 | 1.00 | 1.00 | met |
+| open pin against bw held low | at most 10 mV | 0.00 | 0.00 | 0.00 | met |
+| pin thresholds, rising / falling | 0.3 to 0.7·vdd | 0.557 / 0.423 | 0.560 / 0.422 | 0.558 / 0.426 | met |
+| pin hysteresis | at least 0.1·vdd | 0.134 | 0.138 | 0.132 | met |
+
+The aims of the Second bandwidth document are met but for the largest gate
+voltage of the bw path at ff_3v6_125c (3.27 V against an aim of 3.1 V) and the
+phase margin aim of 58 deg in the 5 MHz setting at ff_3v6_125c (56.4 deg).
+The gate feeds take their 200 kohm, and the clamps their size, from the
+trade recorded in Design failures.
 
 Budgets inside the opamp, from the make targets below on the schematic of
 revision e296d8c. Its cells differ from this revision's in the keeper xrkn
@@ -128,8 +163,8 @@ marked extracted come from the run above, over the whole range.
 
 | Budget | Aim | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c | Status |
 |---|---|---|---|---|---|
-| ft variation over 0.2 V to vdd-0.2 V, A / B, extracted | at most 13% | 11.4 / 11.5% | 10.4 / 9.2% | 14.6 / 15.1% | open |
-| least ft, A / B, extracted | 60 MHz at tt, 50 at ss | 74.5 / 61.9 MHz | 66.3 / 56.4 MHz | 81.5 / 65.8 MHz | met |
+| ft variation over 0.2 V to vdd-0.2 V, A / B, extracted | at most 13% | 11.6 / 11.3% | 10.6 / 9.1% | 14.5 / 14.3% | open |
+| least ft, A / B, extracted | 60 MHz at tt, 50 at ss | 74.1 / 61.9 MHz | 66.0 / 56.3 MHz | 81.2 / 66.1 MHz | met |
 | ft variation over vdd/2 ± 1 V, A / B (`make gm UGF=...`) | at most 7% | 6.2 / 6.3% | 7.4 / 7.6% | 8.4 / 5.9% | open |
 | spread of the lone-pair plateaus and the middle in ft, A / B | at most 3% | 2.6 / 4.1% | 3.3 / 5.1% | 3.8 / 3.1% | open |
 | ft droop at 0.2 V from a rail, A / B | at most 5% | 1.8 / 1.4% | 0.4 / 0.0% | 7.3 / 7.0% | open |
@@ -153,9 +188,11 @@ its response and its two-tone transient to `build/sim/response.png`.
 (`make klayout-lvs`), then `signoff run signoff/opamp.toml` (the drawn opamp
 alone: DRC, LVS, extraction, one row and the planted layout fault) and
 `signoff run signoff/igf.toml` (every row of the filter), and prints
-`signoff/pending`. This is what CI runs, through `.ci/run`. The ugf
-bench takes most of it: a DC sweep gives each common-mode point its nodesets,
-and the points then run in parallel (`IGF_JOBS` caps them).
+`signoff/pending`. This is what CI runs, through `.ci/run`. A clean-clone
+run of revision 04c8fba on 8 cores took 48 minutes, against an aim of 30
+(listed in `signoff/pending` as ci-time). The ugf bench takes most of it: one
+slow ramp of the common mode gives each point its nodesets, and the points
+then run in parallel (`IGF_JOBS` caps them).
 
 Other targets:
 
