@@ -49,9 +49,9 @@ def required(name):
 
 def filter_nodesets(instances):
     """the whole filter's nodesets, each node of xf's instance renamed to the deck's copies of it"""
-    # igf_bw's regulators and the six opamps of the ugf bench leave Newton no path from a distant
-    # start at ss_3v0_m40c, and these nodesets pass through the filter's operating point at every
-    # locked corner in either setting
+    # Newton finds no path from a distant start at ss_3v0_m40c for the six opamps of the ugf
+    # bench, and these nodesets pass through the filter's operating point at every locked corner
+    # in either setting
     lines = []
     with open(FILTER_NODESETS) as handle:
         for line in handle:
@@ -103,7 +103,7 @@ wrdata sweep_ramp.txt all
 .endc
 .end
 """
-# the ramp's rate in V/s, slow enough that every node is at its DC level within a millivolt
+# the ramp's rate in V/s, 10 mV per us, slow against the followers' settling
 RATE = 1e4
 HOLD = 10e-6
 VCM = re.compile(r"^vcm cm 0 \S+$")
@@ -151,9 +151,8 @@ def main():
     prologue = [f".include {header}", f".include {netlist}"] + circuit + [f".param bw={setting:g}"]
 
     # operating points of the whole range from one slow ramp of the common mode, from mid-supply
-    # up to the top and down to the bottom. igf_bw's outputs rest in the dead band of their
-    # regulators with no DC path, so a DC sweep needs a transient operating point at nearly
-    # every step, while the ramp's capacitors hold them.
+    # up to the top and down to the bottom, in one transient. A DC sweep of the bench needed a
+    # transient operating point at nearly every step with the first igf_bw (Design failures).
     total = int(round((vdd - 2 * MARGIN) / step)) + 1
     grid = [round(MARGIN + step * index, 4) for index in range(total)]
     middle = grid[total // 2]

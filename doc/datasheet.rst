@@ -49,6 +49,11 @@ Pins
    * - out
      - output
      - drives at most 5 pF in parallel with at least 10 kohm to vdd/2
+   * - bw
+     - input
+     - bandwidth select, CMOS level on vdd: low or open gives 5 MHz, high
+       gives 10 MHz; thresholds 0.3 to 0.7·vdd with at least 0.1·vdd of
+       hysteresis, about 1 uA of pull-down
 
 Operating conditions
 --------------------
