@@ -97,7 +97,11 @@ nodesets of a DC sweep along the common mode, with the transient fallback of
 the operating point turned off. The bench then runs igf_lpf on transistors
 and a copy of it with both opamps replaced by the model, side by side in one
 AC run from the same 50 ohm source and the same output load, and prints the
-model's -3 dB edge against the transistors' as edge_err_pct.
+model's -3 dB edge against the transistors' as edge_err_pct. It then sets bw
+high and repeats the AC run in the 10 MHz setting, which prints
+edge_err_10m_pct (row model_edge_10m, within 5%). The CI run of revision
+04c8fba read -0.16, -0.11 and -0.21% in the 5 MHz setting and 0.02, 0.24
+and -0.21% in the 10 MHz setting (tt, ss, ff).
 
 inp's capacitance peaks near 1.0 V and 2.2 V at typical, where the input
 pairs hand over (124 fF at mid-supply, 188 fF at the peaks), and a 2 Vpp
