@@ -2,7 +2,7 @@
 
 * bias: I0 about 5 uA at tt from one rppd string
 xrb1 vdd vcn vss rppd w=0.5u l=500u b=0 ; 260 kohm, puts vcn near 0.6 vdd
-xrb2 vcn vcp vss rppd w=0.5u l=385u b=0 ; 200 kohm
+xrb2 vcn vcp vss rppd w=0.5u l=385u b=0 ; 200 kohm, with xrb1 and xrb3 sets I0 at about 5 uA
 xrb3 vcp nb vss rppd w=0.5u l=58u b=0 ; 30 kohm, vcp about 1 V, gate of the pmos cascode
 xnb nb nb vss vss sg13_hv_nmos w=4u l=2u ; diode at I0, unit of the tail and the pull-down
 
@@ -39,21 +39,22 @@ xsc2 state vcp sc vdd sg13_hv_pmos w=2u l=1u ; cascode, keeps state below vdd le
 xrm state lo vss rppd w=0.5u l=770u b=0 ; 400 kohm, I0 times it spans the logic's supply
 
 * logic between lo and hi, so no gate sees more than 0.66 vdd
-xi1p low state hi hi sg13_hv_pmos w=2u l=1u ; inverter
-xi1n low state lo vss sg13_hv_nmos w=1u l=1u ; inverter
-xi2p high low hi hi sg13_hv_pmos w=2u l=1u ; inverter
-xi2n high low lo vss sg13_hv_nmos w=1u l=1u ; inverter
+xi1p low state hi hi sg13_hv_pmos w=2u l=1u ; twice xi1n for the hole mobility, it drives gates only
+xi1n low state lo vss sg13_hv_nmos w=1u l=1u ; small, it drives gates only
+xi2p high low hi hi sg13_hv_pmos w=2u l=1u ; as xi1p
+xi2n high low lo vss sg13_hv_nmos w=1u l=1u ; as xi1n
 
 * gate of the sn pull-up between lo and vdd, so that xpn is fully off in the low state
 xi3p pgate high vdd vdd sg13_hv_pmos w=1u l=4u ; long, its leak with its gate at hi stays small against xi3n
-xi3n pgate high lo vss sg13_hv_nmos w=2u l=1u ; inverter
+xi3n pgate high lo vss sg13_hv_nmos w=2u l=1u ; wide against xi3p's leak
 * gate of the sp pull-down between vss and hi, so that xnp is fully off in the low state
-xi4p ngate low hi hi sg13_hv_pmos w=2u l=1u ; inverter
+xi4p ngate low hi hi sg13_hv_pmos w=2u l=1u ; wide against xi4n's leak
 xi4n ngate low vss vss sg13_hv_nmos w=1u l=4u ; long, as xi3p
 
 * outputs
-* sn is vdd or lo and sp is vss or p79. The clamps of the switches draw current only in
-* the high state, so only xpn and xnp need the width.
+* sn is vdd or lo and sp is vss or p79. The clamps of the switches draw their largest current
+* in the high state, through xpn and xnp, so those two get the width; in the low state the
+* level string's 15 kohm taps carry the clamps' current.
 xpn sn pgate vdd vdd sg13_hv_pmos w=20u l=0.5u ng=2 ; sn pull-up to vdd, a few hundred ohm against the clamps' 60 uA
 xnn sn low lo vss sg13_hv_nmos w=2u l=0.5u ; sn to lo in the low state
 xnp sp ngate vss vss sg13_hv_nmos w=10u l=0.5u ng=2 ; sp pull-down to vss, as xpn
