@@ -132,6 +132,7 @@ schematic-values:
 signoff: build extracted
 	signoff run signoff/opamp.toml
 	signoff run signoff/igf.toml
+	signoff run signoff/cases.toml
 
 check: test klayout-lvs signoff
 	@echo "signoff/pending:"

@@ -16,8 +16,8 @@ FILTER_NODESETS = os.path.join(ROOT, "build", "nodesets.inc")
 FILTER_NODE = re.compile(r"^\.nodeset v\((xf\.\S+)\)=(\S+)$")
 # the bench's copies of the filter's blocks
 COPIES = {
-    "xf.xopa": ["xcaa", "xcba", "xcua"], "xf.xopb": ["xcab", "xcbb", "xcub"],
-    "xf.xrca": ["xcarca", "xcbrca", "xcurca"], "xf.xrcb": ["xcarcb", "xcbrcb", "xcurcb"],
+    "xf.xopa": ["xcaa", "xcba", "xcea", "xcua"], "xf.xopb": ["xcab", "xcbb", "xceb", "xcub"],
+    "xf.xrca": ["xcarca", "xcbrca", "xcerca", "xcurca"], "xf.xrcb": ["xcarcb", "xcbrcb", "xcercb", "xcurcb"],
     "xf.xbias": ["xbias"], "xf.xbw": ["xbw"], "xf.nbias": ["nbias"], "xf.pbias": ["pbias"],
     "xf.sn": ["sn"], "xf.sp": ["sp"],
 }
@@ -195,7 +195,7 @@ def main():
         if failed:
             sys.exit(f"error: ugf point {index} failed, see {log}")
 
-    for position, extra in (("a", []), ("b", []), ("bu", ["--margin-only"])):
+    for position, extra in (("a", []), ("b", []), ("b5", ["--margin-only"]), ("bu", ["--margin-only"])):
         command = [sys.executable, "-m", "measure.ugf", "--position", position,
                    "--grid", str(MARGIN), str(step), "--vdd", str(vdd)] + extra
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,

@@ -133,8 +133,8 @@ Cases raised later
      - serious
      - Every filter bench and opamp B's ugf position carry 5 pF in parallel
        with 10 kohm to a fixed vdd/2. The phase margin of B is also taken
-       with no external load, and the worst of both is judged.
-     - ``ugf`` bench (positions b and bu)
+       with 5 pF alone and with no external load, and the worst is judged.
+     - ``ugf`` bench (positions b, b5 and bu)
    * - Clipping can put more than 3.3 V on a device, and no bench clips the
        filter.
      - serious
@@ -327,3 +327,9 @@ another run.
      - minor
      - Stated. The passives are not drawn yet.
      - listed in ``signoff/pending`` (bias-and-passives-layout)
+   * - B's gain was read with the probe's source between out pin and
+       network, and 5 pF alone was never applied.
+     - serious
+     - Gain read through a source in series with inn, position b5 added,
+       misses pending.
+     - ``ugf`` bench, signoff/cases.toml

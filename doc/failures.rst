@@ -61,9 +61,10 @@ Open-loop fixture settled on a railed solution
 The first ugf bench held inp at the common mode and closed the DC loop through
 a 1 GH inductor. Its operating point settled with out and inn at vdd, a valid
 DC solution of the fixture that a real follower leaves at once, and the bias
-check stopped the run. The open-loop gain is now read inside the closed loop
-as out/(inp - inn) at the opamp's own pins, with the opamp driving its real
-network, and the fixture copies were removed.
+check stopped the run. The fixture copies were removed, and the open-loop
+gain is read inside the closed loop as out/(inp - inn) at the opamp's own
+pins, with a source in series with inn alone, so that the out pin drives its
+own network.
 
 Offset bench voided by the follower check
 -----------------------------------------
@@ -1063,3 +1064,56 @@ undefined, for instance after a failed ``meas``, so the error never fired
 (a three-line deck with an undefined vector takes the silent branch). Every
 such test in the benches is now written ``if figure <= limit``, with the error
 in the ``else`` branch, which an undefined figure reaches.
+
+Open-loop gain of position B read without its load
+--------------------------------------------------
+
+The ugf bench read each position's open-loop gain as v(out pin)/(v(inp) -
+v(inn)) in the voltage-injection run of its loop probe. There the probe's
+source stands between the out pin and its network, so the pin's load current
+follows the network's node rather than the pin, and the ratio is neither the
+loaded open-loop gain nor the loop gain. Position A, whose load is section B's
+resistors, moved by about one point with the repair. Position B's 5 pF is a few hundred
+ohms near ft, and its variation read 9.1 to 14.3% at the three corners
+against 18.7 to 23.3% loaded. The gain is now read in a third ac run with a
+source in series with inn alone. The same bench loaded B with 5 pF || 10 kohm
+and with nothing, never with 5 pF alone, the largest load that the out pin
+allows with the least damping. Position b5 now adds that load to the phase
+margin, which reads 54.3 deg at ff_3v6_125c against 55.
+
+Unity-gain frequency of position B against its load current
+-----------------------------------------------------------
+
+With the loaded reading, B misses the 25% of the ugf row with fast transistors
+and wcs passives at 3.6 V and 125 C (29.1%, signoff/cases.toml), and reads
+24.8% at ss_3v0_125c. The load's 10 kohm draws up to (vdd/2 - 0.2 V)/10 kohm
+from the class-AB output stage at the ends of the range. At ff_wcs_3v6_125c
+B's gain times frequency rises by 7 to 14% from 20 to 80 MHz, least at 0.2 V,
+where the pull-down sinks 160 uA with 0.2 V across it, and most at 3.0 to
+3.4 V, where the pull-up sources it. A's stays within 2%. At ss_3v0_125c the
+ft of both positions falls at vdd - 0.2 V, by 11.6% in B and 6.3% in A from
+2.7 to 2.8 V, against the lower hand-over's peak at 1.5 V.
+
+The output stage was varied on the ugf bench's own decks at both cases, with
+the extracted opamp's netlist edited (the multipliers of the output devices
+and their replicas, the size of xccn and xccd), on a 0.1 V grid for the
+first three and a 0.2 V grid with the points 1.1, 1.5, 2.7, 3.1 and 3.3 V
+for the rest. B's ugf variation at ff_wcs_3v6_125c and ss_3v0_125c:
+
+#. As drawn: 28.9 and 24.7%.
+#. Cc of 1.5 pF (xccn 31.5 um, xccd 14.6 um square): 31.2 and 24.4%, with
+   about 10 deg more phase margin in every position.
+#. Output devices and their replicas 1.5 times wider, the same idle current
+   at two thirds of the density: 36.6 and 20.2%.
+#. Output devices 1.5 times wider with the replicas kept, 1.5 times the idle
+   current: 26.7 and 27.1%.
+#. Output devices twice as wide with the replicas kept, twice the idle
+   current: 24.9 and 29.7%.
+#. The fourth with Cc of 1.5 pF: 28.3 and 25.9%.
+#. Replicas of half the width, twice the idle current at twice the density:
+   21.9 and 38.8%.
+
+More idle current holds the lower end at ff_wcs_3v6_125c and a lower density
+holds the upper end at ss_3v0_125c, so the two cases pull the output stage
+opposite ways, and none of the seven met both. No change was kept, and the
+rows stay in ``signoff/pending``.

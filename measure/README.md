@@ -60,10 +60,14 @@ Each common-mode point k (0 to N-1) of position P is one file `ugf_P_k.txt`, wit
 Every run of one point must use the same frequency sweep. One point is written by:
 
 ```
+alter vseries ac = 1
+ac dec 50 1e3 1e10
+let a = v(XOUT)/(v(XINP)-v(XINN))
+set gain = $curplot
+alter vseries ac = 0
 alter vprobe ac = 1
 alter iprobe ac = 0
 ac dec 50 1e3 1e10
-let a = v(XOUT)/(v(XINP)-v(XINN))
 let v1 = v(x)
 let i1 = i(vprobe)
 set run1 = $curplot
@@ -71,7 +75,7 @@ alter vprobe ac = 0
 alter iprobe ac = 1
 ac dec 50 1e3 1e10
 let cm = 0*frequency + cmv
-let a = {$run1}.a
+let a = {$gain}.a
 let v1 = {$run1}.v1
 let i1 = {$run1}.i1
 let v2 = v(x)
@@ -79,7 +83,7 @@ let i2 = i(vprobe)
 wrdata ugf_a_{$&k}.txt cm a v1 i1 v2 i2
 ```
 
-XOUT, XINP and XINN are the opamp's own output pin and inputs inside the closed loop, so the open-loop gain is read with the opamp driving its real network. If the open-loop gain needs a run of its own, its plot is referenced in the same way as run 1.
+XOUT, XINP and XINN are the opamp's own output pin and inputs inside the closed loop, and vseries stands between the output node and XINN alone, so the open-loop gain is read with the out pin driving its own network. A ratio taken in run 1 would leave the pin without its load, because the probe's source stands between the pin and the network.
 
 `--points N` expects exactly N files. `--grid MARGIN STEP` expects the points MARGIN, MARGIN+STEP, ... up to vdd-MARGIN, with vdd from `--vdd` or `$SIGNOFF_VDD`, and checks each file's cm against its place within 1 mV. A missing point, or a file beyond the last one, is an error. `ugf_var_pct` is (max-min)/min of the open-loop unity-gain frequency over all points, and `pm_deg` the least phase margin. With `--margin-only` the column `a` is not read and only `pm_deg` and `pm_cm_P` are printed, for a position whose unity-gain frequency is taken from another file set.
 
