@@ -3,12 +3,13 @@ Crossings
 
 The locked corners pair slow transistors with a low supply and cold, and fast
 transistors with a high supply and hot. The crossings below pair them the
-other way, and move the passives alone. ``make crossings`` runs the shortest bench
+other way, move the passives against typical transistors, and set the
+passives against the transistors (slow with bcs, fast with wcs). ``make crossings`` runs the shortest bench
 of each block through ``benches/study/crossings.toml``, a study configuration
 outside ``signoff/``, so CI does not run it:
 
-- igf_opamp: the ugf bench, both filter positions (and B unloaded for the
-  phase margin);
+- igf_opamp: the ugf bench, both filter positions (and B with 5 pF alone and
+  unloaded for the phase margin);
 - igf_bias: the startup bench, 1 us and 100 us supply ramps;
 - the filter: the ac bench, in both bandwidth settings;
 - igf_bw: the pin bench.
@@ -63,6 +64,25 @@ weakest against their thresholds).
      - 27 C
      - bcs resistors and capacitors
      - the other end
+   * - ss_bcs_3v0_m40c
+     - ss
+     - 3.0 V
+     - -40 C
+     - bcs resistors and capacitors
+     - slow transistors against fast passives
+   * - ff_wcs_3v6_125c
+     - ff
+     - 3.6 V
+     - 125 C
+     - wcs resistors and capacitors
+     - fast transistors against slow passives: the least reference current
+       against the largest load current
+   * - ff_3v0_125c
+     - ff
+     - 3.0 V
+     - 125 C
+     - typical
+     - fast and hot at the lowest supply
 
 Figures
 -------
@@ -121,11 +141,75 @@ unloaded.
      - 5.94
      - 2.20
 
-Every row is met at every crossing, so no crossing stands in
-``signoff/pending``. tt_bcs_3v3_27c gives the least phase margin, 57.7 deg,
-and ss_3v0_125c the largest ugf variation, 16.3%, within the row's 25% but
-above the input stage's own aim of 13%. The per-point ft of that run was not
-split by cause.
+That bench read position B's gain in its probe's voltage-injection run,
+which leaves the out pin without its load, so B's ugf variation in this table
+reads about half its loaded figure, and it never loaded B with 5 pF alone.
+tt_bcs_3v3_27c gives the least phase margin there, 57.7 deg. The per-point ft
+of that run was not split by cause.
+
+Opamp B with its load
+---------------------
+
+The ugf bench of revision 67a7569 reads each position's gain through a source
+in series with inn, so that the out pin drives its own network, and takes B's
+phase margin with 5 pF || 10 kohm, with 5 pF alone and with nothing on out.
+It was run at the three crossings that set passives against transistors or
+put fast transistors on the lowest supply, and at ss_3v0_125c, by
+``signoff sim benches/study/crossings.toml BENCH --corner C`` (for
+ff_wcs_3v6_125c and ss_3v0_125c the ugf figures come from ``signoff sim
+signoff/cases.toml ugf``, whose corners are the same). The startup, ac and
+pin benches were run at the three new crossings alone. Both opamps are
+simulated from the extracted opamp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 14 10 16 12 12
+
+   * - Crossing
+     - ugf variation A / B, at most 25%
+     - phase margin, at least 55 deg
+     - start-up, at most 10 us
+     - edge, 5 / 10 MHz setting
+     - gate voltage on the ramps
+     - pin thresholds and hysteresis (vdd)
+   * - ss_bcs_3v0_m40c
+     - 9.9 / 13.9
+     - 53.8
+     - 0
+     - 5.95 / 12.39
+     - 2.53
+     - 0.561 / 0.423 / 0.138
+   * - ff_wcs_3v6_125c
+     - 16.6 / 29.1
+     - 61.9
+     - 0
+     - 3.92 / 8.18
+     - 3.06
+     - 0.558 / 0.427 / 0.131
+   * - ff_3v0_125c
+     - 12.6 / 21.4
+     - 57.3
+     - 0
+     - 4.70 / 9.75
+     - 2.54
+     - 0.560 / 0.426 / 0.135
+   * - ss_3v0_125c
+     - 17.5 / 24.8
+     - 55.8
+     - not run
+     - not run
+     - not run
+     - not run
+
+Opamp B's ugf variation fails the 25% row with fast transistors and wcs
+passives at 3.6 V and 125 C, and reads 24.8% at ss_3v0_125c. Both cases stand
+as rows in ``signoff/cases.toml``, which CI runs, and the first stands in
+``signoff/pending``. With 5 pF alone on out, B's phase margin fails 55 deg at
+ss_bcs_3v0_m40c (53.8 deg at 1.05 V, 56.1 deg with 5 pF || 10 kohm), where
+the fast passives raise the reference current and with it ft, and this
+crossing is listed in ``signoff/pending``. The least phase margin elsewhere
+is B's with 5 pF alone. The other crossings of the tables above were not run
+again with this bench.
 
 The earlier run, ``IGF_JOBS=1 make crossings`` on the schematic of revision
 2cf42ee (before the keepers of the common-mode return, before the opamp was

@@ -146,11 +146,20 @@ The following stand open in the sign-off, each with its reason in
   steps from one rail to the other. The clamps tried so far either missed the
   limit or broke the inp capacitance and phase margin rows, so no clamp is in
   the cell.
-- The stretch aim of 12% for the unity-gain frequency variation is missed at
-  ff_3v6_125c. The binding 25% row holds at every corner.
+- The stretch aim of 12% for the ugf variation is missed by position B at
+  every corner. The binding 25% row holds at the three corners (18.7, 18.7
+  and 23.3% in B at tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c) and is missed by
+  B with fast transistors and wcs passives at 3.6 V and 125 C (29.1%).
+- With 5 pF and no resistor on out, opamp B fails the 55 deg phase margin at
+  ff_3v6_125c (54.3 deg). The phase margin row covers 5 pF || 10 kohm, 5 pF
+  alone and no load on out.
+- The generated table and the unity-gain frequency curve above read B's gain
+  in the loop probe's voltage-injection run, which leaves the out pin without
+  its load, and understate B's ugf variation. The figures in this list come
+  from the repaired ugf bench (README, section Results). The generated parts
+  have not been written again from it.
 - The input stage's own budgets for ft variation and the PMOS pair's offset
-  are missed, while the rows that they feed (ugf variation, phase margin,
-  offset) hold.
+  are missed.
 
 The bias block, the pin receiver and the passives with their switches are not
 drawn, so their parasitics are estimates.

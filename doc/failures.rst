@@ -1079,7 +1079,8 @@ against 18.7 to 23.3% loaded. The gain is now read in a third ac run with a
 source in series with inn alone. The same bench loaded B with 5 pF || 10 kohm
 and with nothing, never with 5 pF alone, the largest load that the out pin
 allows with the least damping. Position b5 now adds that load to the phase
-margin, which reads 54.3 deg at ff_3v6_125c against 55.
+margin, which reads 54.3 deg at ff_3v6_125c against 55, and 53.8 deg at the
+crossing ss_bcs_3v0_m40c.
 
 Unity-gain frequency of position B against its load current
 -----------------------------------------------------------

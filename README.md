@@ -77,8 +77,12 @@ on the extracted opamp, on the schematic and on the model.
 
 The figures below come from `signoff run signoff/igf.toml` in `bash .ci/run`
 on a clean clone of revision 04c8fba, read from
-build/signoff/igf/spec/values.csv and, for the ugf bench's two positions, from
-its command log. Both opamps are simulated from the netlist extracted from the
+build/signoff/igf/spec/values.csv, except the ugf and phase margin rows. Those
+come from `signoff sim signoff/igf.toml ugf` at each corner with the ugf bench
+of revision 67a7569, read from its command log. That bench reads each
+position's open-loop gain through a source in series with inn, so that the out
+pin drives its own network, and takes B's phase margin with 5 pF || 10 kohm,
+with 5 pF alone and with nothing on out. The cells are those of 04c8fba. Both opamps are simulated from the netlist extracted from the
 drawn opamp (capacitance only, fingers merged), and the bias block, the pin
 receiver and the filter's passives with their switches from their schematics
 with estimated wire loads; signoff's own table calls every row "on the
@@ -90,8 +94,8 @@ marked open stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c | Status |
 |---|---|---|---|---|---|
-| ugf variation over 0.2 V to vdd-0.2 V, A / B | at most 25% | 11.6 / 11.3% | 10.6 / 9.1% | 14.5 / 14.3% | met |
-| phase margin, least of A, B and B unloaded | at least 55 deg | 61.9 | 64.8 | 56.4 | met |
+| ugf variation over 0.2 V to vdd-0.2 V, A / B | at most 25% | 12.8 / 18.7% | 11.6 / 18.7% | 15.5 / 23.3% | met |
+| phase margin, least of A, B, B with 5 pF alone and B unloaded | at least 55 deg | 59.5 | 61.9 | 54.3 | open |
 | -3 dB edge | 3.8 to 6.5 MHz | 4.81 | 4.03 | 5.79 | met |
 | supply rejection at 1 MHz | at least 34 dB | 47.9 | 47.7 | 48.0 | met |
 | supply rejection at 10 MHz (stretch) | at least 20 dB | 41.8 | 41.7 | 41.1 | met |
@@ -104,7 +108,13 @@ marked open stand in `signoff/pending` with their reason.
 | 20 MHz rejection, whole filter from power-up | at least 30 dB | 48.2 | 54.2 | 41.6 | met |
 | model edge against transistors | within 5% | -0.16% | -0.11% | -0.21% | met |
 
-The ugf variation's stretch aim of 12% is missed at ff_3v6_125c (14.5%).
+The stretch aim of 12% for the ugf variation is missed by position B at every
+corner. With 5 pF and no resistor on out, opamp B fails the 55 deg phase margin
+at ff_3v6_125c (54.3 deg at 1.025 V, 56.4 deg with 5 pF || 10 kohm).
+signoff/cases.toml, which CI also runs, holds the ugf and phase margin rows at
+two crossings. Opamp B's ugf variation fails 25% with fast transistors and wcs
+passives at 3.6 V and 125 C (ff_wcs_3v6_125c, 29.1%), and reads 24.8% at
+ss_3v0_125c. The phase margin there reads 61.9 and 55.8 deg.
 Against the run before the second bandwidth (revision 37f06a0) the supply
 rejection at 1 MHz fell by about 3 dB, through the switches' levels, and the
 offset rose by about 2 mV.
@@ -131,8 +141,8 @@ of igf_rc_a and igf_rc_b; the opamps' figure is the row above.
 | Row | Limit | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c | Status |
 |---|---|---|---|---|---|
 | -3 dB edge | 7.6 to 13 MHz | 10.03 | 8.38 | 12.10 | met |
-| ugf variation, A / B | at most 25% | 11.9 / 11.0% | 10.9 / 9.9% | 14.2 / 13.9% | met |
-| phase margin, least of A, B and B unloaded | at least 55 deg | 78.4 | 79.9 | 74.8 | met |
+| ugf variation, A / B | at most 25% | 14.4 / 18.4% | 13.2 / 17.5% | 16.3 / 22.4% | met |
+| phase margin, least of A, B, B with 5 pF alone and B unloaded | at least 55 deg | 76.4 | 77.6 | 73.2 | met |
 | supply rejection at 1 MHz | at least 34 dB | 53.3 | 53.1 | 53.4 | met |
 | THD, 1 MHz, 2 Vpp | at most -46 dBc | -55.1 | -50.5 | -57.9 | met |
 | output noise, 1 kHz to 10 MHz | at most 250 uVrms | 126.8 | 123.0 | 124.1 | met |
@@ -149,8 +159,10 @@ of igf_rc_a and igf_rc_b; the opamps' figure is the row above.
 | pin hysteresis | at least 0.1·vdd | 0.134 | 0.138 | 0.132 | met |
 
 The aims of the Second bandwidth document are met but for the largest gate
-voltage of the bw path at ff_3v6_125c (3.27 V against an aim of 3.1 V) and the
-phase margin aim of 58 deg in the 5 MHz setting at ff_3v6_125c (56.4 deg).
+voltage of the bw path at ff_3v6_125c (3.27 V against an aim of 3.1 V), the
+ft variation aim of 13%, missed by both positions at every corner in the
+10 MHz setting (13.2 to 22.4%), and the phase margin aim of 58 deg in the
+5 MHz setting at ff_3v6_125c (54.3 deg).
 The gate feeds take their 200 kohm, and the clamps their size, from the
 trade recorded in Design failures.
 
@@ -159,12 +171,12 @@ revision e296d8c. Its cells differ from this revision's in the keeper xrkn
 (0.5/2 um there, 1.5/6 um here), in Cc (1.14 pF there, 1.21 pF here) and in
 the stages' estimated wire loads, which the drawn opamp replaces, and in the
 common-mode return's gate resistors (60 um there, 20 um here). The two rows
-marked extracted come from the run above, over the whole range.
+marked extracted come from the ugf runs above, over the whole range.
 
 | Budget | Aim | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c | Status |
 |---|---|---|---|---|---|
-| ft variation over 0.2 V to vdd-0.2 V, A / B, extracted | at most 13% | 11.6 / 11.3% | 10.6 / 9.1% | 14.5 / 14.3% | open |
-| least ft, A / B, extracted | 60 MHz at tt, 50 at ss | 74.1 / 61.9 MHz | 66.0 / 56.3 MHz | 81.2 / 66.1 MHz | met |
+| ft variation over 0.2 V to vdd-0.2 V, A / B, extracted | at most 13% | 12.8 / 18.7% | 11.6 / 18.7% | 15.5 / 23.3% | open |
+| least ft, A / B, extracted | 60 MHz at tt, 50 at ss | 73.0 / 78.2 MHz | 65.1 / 71.1 MHz | 80.0 / 83.3 MHz | met |
 | ft variation over vdd/2 ± 1 V, A / B (`make gm UGF=...`) | at most 7% | 6.2 / 6.3% | 7.4 / 7.6% | 8.4 / 5.9% | open |
 | spread of the lone-pair plateaus and the middle in ft, A / B | at most 3% | 2.6 / 4.1% | 3.3 / 5.1% | 3.8 / 3.1% | open |
 | ft droop at 0.2 V from a rail, A / B | at most 5% | 1.8 / 1.4% | 0.4 / 0.0% | 7.3 / 7.0% | open |
@@ -186,8 +198,10 @@ its response and its two-tone transient to `build/sim/response.png`.
 
 `make check` runs the tests (pytest), the KLayout LVS of the drawn opamp
 (`make klayout-lvs`), then `signoff run signoff/opamp.toml` (the drawn opamp
-alone: DRC, LVS, extraction, one row and the planted layout fault) and
-`signoff run signoff/igf.toml` (every row of the filter), and prints
+alone: DRC, LVS, extraction, one row and the planted layout fault),
+`signoff run signoff/igf.toml` (every row of the filter) and
+`signoff run signoff/cases.toml` (the ugf and phase margin rows at two
+crossings where opamp B came closest to the ugf row), and prints
 `signoff/pending`. This is what CI runs, through `.ci/run`. A clean-clone
 run of revision aaefab3 on 8 cores took 35 minutes (48 minutes for 04c8fba
 while other simulations shared the machine), against an aim of 30 (listed in
