@@ -203,9 +203,8 @@ alone: DRC, LVS, extraction, one row and the planted layout fault),
 `signoff run signoff/cases.toml` (the ugf and phase margin rows at two
 crossings where opamp B came closest to the ugf row), and prints
 `signoff/pending`. This is what CI runs, through `.ci/run`. A clean-clone
-run of revision aaefab3 on 8 cores took 35 minutes (48 minutes for 04c8fba
-while other simulations shared the machine), against an aim of 30 (listed in
-`signoff/pending` as ci-time). The ugf bench takes most of it: one
+run of revision d021aa4 on 8 cores took 58 minutes, against an aim of 30
+(listed in `signoff/pending` as ci-time). The ugf bench takes most of it: one
 slow ramp of the common mode gives each point its nodesets, and the points
 then run in parallel (`IGF_JOBS` caps them).
 
