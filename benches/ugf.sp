@@ -63,7 +63,8 @@ itianu 0 ubout dc 0 ac 0
 xcwu1 uaout 0 cparasitic c=40f
 xcwu2 ubout 0 cparasitic c=40f
 
-* KLU solves these eight opamps about twice as fast as the default solver, with the same figures
+* KLU runs these eight opamps about twice as fast as the default solver, and read one point at
+* ff_3v6_125c the same to eight digits
 .option method=gear reltol=1e-4 rshunt=1e12 klu
 .control
 set num_threads=1

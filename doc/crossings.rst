@@ -4,7 +4,8 @@ Crossings
 The locked corners pair slow transistors with a low supply and cold, and fast
 transistors with a high supply and hot. The crossings below pair them the
 other way, move the passives against typical transistors, and set the
-passives against the transistors (slow with bcs, fast with wcs). ``make crossings`` runs the shortest bench
+passives against the transistors (slow with bcs, fast with wcs).
+``make crossings`` runs the shortest bench
 of each block through ``benches/study/crossings.toml``, a study configuration
 outside ``signoff/``, so CI does not run it:
 
@@ -143,7 +144,8 @@ unloaded.
 
 That bench read position B's gain in its probe's voltage-injection run,
 which leaves the out pin without its load, so B's ugf variation in this table
-reads about half its loaded figure, and it never loaded B with 5 pF alone.
+reads low (16.3% at ss_3v0_125c against 24.8% loaded, in the table below), and
+it never loaded B with 5 pF alone.
 tt_bcs_3v3_27c gives the least phase margin there, 57.7 deg. The per-point ft
 of that run was not split by cause.
 
@@ -170,7 +172,7 @@ simulated from the extracted opamp.
      - phase margin, at least 55 deg
      - start-up, at most 10 us
      - edge, 5 / 10 MHz setting
-     - gate voltage on the ramps
+     - gate voltage on the ramps, at most 3.3 V
      - pin thresholds and hysteresis (vdd)
    * - ss_bcs_3v0_m40c
      - 9.9 / 13.9

@@ -76,13 +76,12 @@ on the extracted opamp, on the schematic and on the model.
 ## Results
 
 The figures below come from `signoff run signoff/igf.toml` in `bash .ci/run`
-on a clean clone of revision 04c8fba, read from
-build/signoff/igf/spec/values.csv, except the ugf and phase margin rows. Those
-come from `signoff sim signoff/igf.toml ugf` at each corner with the ugf bench
-of revision 67a7569, read from its command log. That bench reads each
-position's open-loop gain through a source in series with inn, so that the out
-pin drives its own network, and takes B's phase margin with 5 pF || 10 kohm,
-with 5 pF alone and with nothing on out. The cells are those of 04c8fba. Both opamps are simulated from the netlist extracted from the
+on a clean clone of revision d021aa4, read from
+build/signoff/igf/spec/values.csv and, for the ugf bench's positions, from its
+command log. The ugf bench reads each position's open-loop gain through a
+source in series with inn, so that the out pin drives its own network, and
+takes B's phase margin with 5 pF || 10 kohm, with 5 pF alone and with nothing
+on out. Both opamps are simulated from the netlist extracted from the
 drawn opamp (capacitance only, fingers merged), and the bias block, the pin
 receiver and the filter's passives with their switches from their schematics
 with estimated wire loads; signoff's own table calls every row "on the
@@ -171,7 +170,7 @@ revision e296d8c. Its cells differ from this revision's in the keeper xrkn
 (0.5/2 um there, 1.5/6 um here), in Cc (1.14 pF there, 1.21 pF here) and in
 the stages' estimated wire loads, which the drawn opamp replaces, and in the
 common-mode return's gate resistors (60 um there, 20 um here). The two rows
-marked extracted come from the ugf runs above, over the whole range.
+marked extracted come from the run above, over the whole range.
 
 | Budget | Aim | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c | Status |
 |---|---|---|---|---|---|
@@ -201,7 +200,7 @@ its response and its two-tone transient to `build/sim/response.png`.
 alone: DRC, LVS, extraction, one row and the planted layout fault),
 `signoff run signoff/igf.toml` (every row of the filter) and
 `signoff run signoff/cases.toml` (the ugf and phase margin rows at two
-crossings where opamp B came closest to the ugf row), and prints
+crossings where opamp B's ugf variation came nearest to or beyond its row), and prints
 `signoff/pending`. This is what CI runs, through `.ci/run`. A clean-clone
 run of revision d021aa4 on 8 cores took 58 minutes, against an aim of 30
 (listed in `signoff/pending` as ci-time). The ugf bench takes most of it: one
