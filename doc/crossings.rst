@@ -4,7 +4,8 @@ Crossings
 The locked corners pair slow transistors with a low supply and cold, and fast
 transistors with a high supply and hot. The crossings below pair them the
 other way, move the passives against typical transistors, and set the
-passives against the transistors (slow with bcs, fast with wcs).
+passives against the transistors (slow with bcs, fast with wcs) at both ends
+of the supply and of the temperature range.
 ``make crossings`` runs the shortest bench
 of each block through ``benches/study/crossings.toml``, a study configuration
 outside ``signoff/``, so CI does not run it:
@@ -70,13 +71,50 @@ weakest against their thresholds).
      - 3.0 V
      - -40 C
      - bcs resistors and capacitors
-     - slow transistors against fast passives
+     - slow transistors against fast passives, at the lowest supply and cold
+   * - ss_bcs_3v0_125c
+     - ss
+     - 3.0 V
+     - 125 C
+     - bcs resistors and capacitors
+     - the same, hot: the least headroom at the upper end against the largest
+       reference current
+   * - ss_bcs_3v6_m40c
+     - ss
+     - 3.6 V
+     - -40 C
+     - bcs resistors and capacitors
+     - the same, at the highest supply and cold
+   * - ss_bcs_3v6_125c
+     - ss
+     - 3.6 V
+     - 125 C
+     - bcs resistors and capacitors
+     - the same, at the highest supply and hot
+   * - ff_wcs_3v0_m40c
+     - ff
+     - 3.0 V
+     - -40 C
+     - wcs resistors and capacitors
+     - fast transistors against slow passives, at the lowest supply and cold
+   * - ff_wcs_3v0_125c
+     - ff
+     - 3.0 V
+     - 125 C
+     - wcs resistors and capacitors
+     - the same, at the lowest supply and hot
+   * - ff_wcs_3v6_m40c
+     - ff
+     - 3.6 V
+     - -40 C
+     - wcs resistors and capacitors
+     - the same, at the highest supply and cold
    * - ff_wcs_3v6_125c
      - ff
      - 3.6 V
      - 125 C
      - wcs resistors and capacitors
-     - fast transistors against slow passives: the least reference current
+     - the same, at the highest supply and hot: the least reference current
        against the largest load current
    * - ff_3v0_125c
      - ff
@@ -155,13 +193,16 @@ Opamp B with its load
 The ugf bench of revision 67a7569 reads each position's gain through a source
 in series with inn, so that the out pin drives its own network, and takes B's
 phase margin with 5 pF || 10 kohm, with 5 pF alone and with nothing on out.
-It was run at the three crossings that set passives against transistors or
-put fast transistors on the lowest supply, and at ss_3v0_125c, by
-``signoff sim benches/study/crossings.toml BENCH --corner C`` (for
-ff_wcs_3v6_125c and ss_3v0_125c the ugf figures come from ``signoff sim
-signoff/cases.toml ugf``, whose corners are the same). The startup, ac and
-pin benches were run at the three new crossings alone. Both opamps are
-simulated from the extracted opamp.
+It was run at the crossings that set passives against transistors at both
+ends of the supply and of the temperature range, at ff_3v0_125c and at
+ss_3v0_125c, by ``signoff sim benches/study/crossings.toml BENCH --corner
+C``; for ff_wcs_3v6_125c, ss_3v0_125c and ss_bcs_3v0_125c the ugf figures
+come from ``signoff sim signoff/cases.toml ugf``, whose corners are the same.
+The rows of ss_bcs_3v0_m40c, ff_wcs_3v6_125c and ff_3v0_125c come from the
+working tree of revision 67a7569, the others from this revision's; the cells
+are the same in both. The startup, ac and pin benches were not run at
+ss_3v0_125c with this bench. Both opamps are simulated from the extracted
+opamp.
 
 .. list-table::
    :header-rows: 1
@@ -181,6 +222,48 @@ simulated from the extracted opamp.
      - 5.95 / 12.39
      - 2.53
      - 0.561 / 0.423 / 0.138
+   * - ss_bcs_3v0_125c
+     - 24.3 / 33.0
+     - 49.8
+     - 0
+     - 5.66 / 11.51
+     - 2.53
+     - 0.564 / 0.427 / 0.137
+   * - ss_bcs_3v6_m40c
+     - 12.5 / 15.3
+     - 55.2
+     - 0
+     - 5.96 / no operating point
+     - 3.03
+     - 0.556 / 0.421 / 0.135
+   * - ss_bcs_3v6_125c
+     - 18.3 / 27.5
+     - 55.3
+     - 0
+     - 5.77 / 11.99
+     - 3.04
+     - 0.560 / 0.425 / 0.134
+   * - ff_wcs_3v0_m40c
+     - 14.8 / 21.4
+     - 61.4
+     - 0
+     - 4.03 / no operating point
+     - 2.55
+     - 0.556 / 0.421 / 0.135
+   * - ff_wcs_3v0_125c
+     - 13.3 / 23.9
+     - 61.5
+     - 0
+     - 3.91 / 8.10
+     - 2.55
+     - 0.560 / 0.425 / 0.135
+   * - ff_wcs_3v6_m40c
+     - 17.1 / 22.8
+     - 60.9
+     - 0
+     - 4.04 / no operating point
+     - 3.06
+     - 0.553 / 0.427 / 0.127
    * - ff_wcs_3v6_125c
      - 16.6 / 29.1
      - 61.9
@@ -204,14 +287,30 @@ simulated from the extracted opamp.
      - not run
 
 Opamp B's ugf variation fails the 25% row with fast transistors and wcs
-passives at 3.6 V and 125 C, and reads 24.8% at ss_3v0_125c. Both cases stand
-as rows in ``signoff/cases.toml``, which CI runs, and the first stands in
-``signoff/pending``. With 5 pF alone on out, B's phase margin fails 55 deg at
-ss_bcs_3v0_m40c (53.8 deg at 1.05 V, 56.1 deg with 5 pF || 10 kohm), where
-the fast passives raise the reference current and with it ft, and this
-crossing is listed in ``signoff/pending``. The least phase margin elsewhere
-is B's with 5 pF alone. The other crossings of the tables above were not run
-again with this bench.
+passives at 3.6 V and 125 C, and reads 24.8% at ss_3v0_125c. With slow
+transistors and bcs passives at 3.0 V and 125 C, opamp B fails the ugf
+variation row and the phase margin row, with 5 pF || 10 kohm and with 5 pF
+alone: 33.0% (77.5 MHz at 2.8 V to 103.1 MHz at 1.25 V), and 51.6 and
+49.8 deg at 1.15 V. These three cases stand as rows in
+``signoff/cases.toml``, which CI runs, and the misses stand in
+``signoff/pending``. With 5 pF alone on out, B's phase margin also fails
+55 deg at ss_bcs_3v0_m40c (53.8 deg at 1.05 V, 56.1 deg with 5 pF ||
+10 kohm); at both bcs crossings the fast passives raise the reference current
+and with it ft, and the least margin sits at the lower hand-over, where ft
+peaks. These crossings are listed in ``signoff/pending``. The least phase
+margin elsewhere is B's with 5 pF alone. B's ugf variation also fails at
+ss_bcs_3v6_125c (27.5%, 82.2 MHz at 3.4 V to 104.8 MHz at 1.925 V), listed in
+``signoff/pending`` (crossing-ugf); there and at ss_bcs_3v6_m40c B's phase
+margin with 5 pF alone holds by 0.3 and 0.2 deg.
+
+In the 10 MHz setting the ac bench finds no operating point at
+ss_bcs_3v6_m40c, ff_wcs_3v0_m40c and ff_wcs_3v6_m40c (Newton, gmin stepping
+and source stepping fail from the deck's nodesets, and the bench allows no
+transient start). With bw high the startup bench powers the filter up at
+ff_wcs_3v0_m40c and reads a start-up of 0 us, so a bias point exists there;
+the edge of the 10 MHz setting at these crossings is not read. This stands
+in ``signoff/pending`` (crossing-ac-10m).
+The other crossings of the tables above were not run again with this bench.
 
 The earlier run, ``IGF_JOBS=1 make crossings`` on the schematic of revision
 2cf42ee (before the keepers of the common-mode return, before the opamp was

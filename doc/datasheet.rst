@@ -149,7 +149,12 @@ The following stand open in the sign-off, each with its reason in
 - The stretch aim of 12% for the ugf variation is missed by position B at
   every corner. The binding 25% row holds at the three corners (18.7, 18.7
   and 23.3% in B at tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c) and is missed by
-  B with fast transistors and wcs passives at 3.6 V and 125 C (29.1%).
+  B with fast transistors and wcs passives at 3.6 V and 125 C (29.1%), and
+  with slow transistors and bcs passives at 3.6 V and 125 C (27.5%, the
+  Crossings document).
+- With slow transistors and bcs passives at 3.0 V and 125 C, opamp B fails
+  the ugf variation row and the phase margin row, with 5 pF || 10 kohm and
+  with 5 pF alone: 33.0%, and 51.6 and 49.8 deg.
 - With 5 pF and no resistor on out, opamp B fails the 55 deg phase margin at
   ff_3v6_125c (54.3 deg). The phase margin row covers 5 pF || 10 kohm, 5 pF
   alone and no load on out.

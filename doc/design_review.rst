@@ -333,3 +333,9 @@ another run.
      - Gain read through a source in series with inn, position b5 added,
        misses pending.
      - ``ugf`` bench, signoff/cases.toml
+   * - Slow transistors met bcs passives only cold; hot at 3.0 V, B missed
+       the ugf and phase margin rows.
+     - serious
+     - Crossing kept in cases. Cc of 1.35 pF held the margin but broke ugf
+       at ff_wcs_3v0_125c; misses pending.
+     - ``ugf`` bench, signoff/cases.toml

@@ -1118,3 +1118,67 @@ More idle current holds the lower end at ff_wcs_3v6_125c and a lower density
 holds the upper end at ss_3v0_125c, so the two cases pull the output stage
 opposite ways, and none of the seven met both. No change was kept, and the
 rows stay in ``signoff/pending``.
+
+Opamp B with slow transistors and bcs passives, hot, at the lowest supply
+-------------------------------------------------------------------------
+
+The crossings set slow transistors against bcs passives only at 3.0 V and
+-40 C. At 3.0 V and 125 C (ss_bcs_3v0_125c) B reads 33.0% of ugf variation
+(77.5 MHz at 2.8 V to 103.1 MHz at 1.25 V) and a least phase margin of
+49.8 deg with 5 pF alone and 51.6 deg with 5 pF || 10 kohm, both at 1.15 V;
+A reads 24.3% (``signoff sim signoff/cases.toml ugf``). The bcs rppd raises
+the reference current and ft: against typical passives B's ugf rose by 14% at
+0.2 V and at the lower hand-over's peak, and by 7% at 2.8 V, on the decks
+below. The least margin follows the ugf's peak at the lower hand-over. The
+upper end falls in both positions from 2.7 to 2.8 V (B by 14%, A by 8%), with
+0.2 V across the output pull-up; at ss_3v0_125c the input stage's nodes barely
+move between the two points (the folding nodes stay at 2.70 V).
+
+Changes were tried on the ugf bench's own decks, with the extracted opamp's
+netlist edited, at nine common modes at ss_bcs_3v0_125c (0.2, 0.5, 1.15,
+1.25, 1.5, 2.0, 2.4, 2.7 and 2.8 V), nine at ss_3v0_125c and twelve at
+ff_wcs_3v6_125c. B's ugf variation at ss_bcs_3v0_125c, ss_3v0_125c and
+ff_wcs_3v6_125c, and B's least phase margin with 5 pF alone at
+ss_bcs_3v0_125c (as drawn the same decks read 33.0, 24.7 and 29.1%, and
+49.8 deg):
+
+#. Pull-up and its replica 1.5 times wider, about the same idle current at
+   two thirds of the density: 27.1, 20.9 and 33.9%, 50.2 deg. B at 0.2 V at
+   ff_wcs_3v6_125c fell from 61.7 to 58.6 MHz, through the larger gate on
+   gp.
+#. Pull-down and its replica 1.5 times wider: 33.3, 24.6 and 30.8%,
+   49.6 deg.
+#. Cc of 1.4 pF (xccn 30.4 um, xccd 14.1 um square): 32.8, 23.7 and 30.7%,
+   58.9 deg; B at ff_3v6_125c read 24.8% against 23.3% as drawn.
+#. Cc of 1.35 pF with the output devices three times as wide and their
+   replicas 1.5 times, twice the idle current at two thirds of the density:
+   36.8, 26.0 and 30.9%. The gates' capacitance lowered B's ft by 7 to 13%,
+   most at the ends of the range.
+#. Cc of 1.35 pF, drawn (xccn 29.9 um, xccd 13.8 um square, xccd moved
+   1.6 um to the right; DRC, LVS and the KLayout LVS passed, ft_mid 86.0,
+   92.6 and 68.3 MHz), with every bench of signoff/igf.toml by ``signoff
+   sim`` at the three locked corners, and the ugf bench at the crossings.
+   The phase margin held
+   everywhere it was read: 60.3 deg at ff_3v6_125c, 65.7 at tt_3v3_27c, and
+   56.9, 62.5 and 67.7 deg at ss_bcs_3v0_125c, ss_3v0_125c and
+   ff_wcs_3v6_125c. B's ugf variation read 24.5% at ff_3v6_125c (23.3% with
+   1.21 pF), 19.9% at tt_3v3_27c, and 32.8, 24.1 and 30.4% at the three
+   crossings. It rose at ff_wcs_3v0_125c from 23.9 to 25.1% against 25%, a
+   crossing where the row held, so the change was not kept. The other rows
+   of the three locked corners stayed within 1.0 dB or 0.02 V of their
+   figures (THD under mismatch -48.0, -50.9 and -48.2 dBc, gate voltage on
+   the clip bench 3.37, 3.10 and 3.58 V); the ugf bench at ss_3v0_m40c did
+   not finish before the change was withdrawn.
+#. Cc of 1.35 pF with the common-mode return's gate resistors at 40 um in
+   place of 20, on the decks: 32.1, 23.5 and 29.0%, 57.8 deg, and 23.6% at
+   ff_wcs_3v0_125c on nine points (25.0% on the same points without the
+   longer resistors); at ff_3v6_125c and tt_3v3_27c B read 23.4 and 18.2%,
+   with 61.0 and 66.4 deg, on nine points each. It was not drawn, and THD
+   under mismatch, for which the resistors were shortened from 60 to 20 um
+   (section Fifth harmonic at the filter edge under mismatch), was not run
+   with it.
+
+No change was kept. The phase margin rows at ff_3v6_125c and at this crossing
+and the ugf row at this crossing stay in ``signoff/pending``. The last
+attempt is the candidate that these runs leave; it needs its layout and every
+row before it can be judged.

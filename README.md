@@ -111,9 +111,16 @@ The stretch aim of 12% for the ugf variation is missed by position B at every
 corner. With 5 pF and no resistor on out, opamp B fails the 55 deg phase margin
 at ff_3v6_125c (54.3 deg at 1.025 V, 56.4 deg with 5 pF || 10 kohm).
 signoff/cases.toml, which CI also runs, holds the ugf and phase margin rows at
-two crossings. Opamp B's ugf variation fails 25% with fast transistors and wcs
-passives at 3.6 V and 125 C (ff_wcs_3v6_125c, 29.1%), and reads 24.8% at
-ss_3v0_125c. The phase margin there reads 61.9 and 55.8 deg.
+three crossings. Opamp B's ugf variation fails 25% with fast transistors and
+wcs passives at 3.6 V and 125 C (ff_wcs_3v6_125c, 29.1%), and reads 24.8% at
+ss_3v0_125c. The phase margin there reads 61.9 and 55.8 deg. With slow
+transistors and bcs passives at 3.0 V and 125 C (ss_bcs_3v0_125c), opamp B
+fails the ugf variation row and the phase margin row, with 5 pF || 10 kohm
+and with 5 pF alone: 33.0% (77.5 MHz at 2.8 V to 103.1 MHz at 1.25 V), and
+51.6 and 49.8 deg at 1.15 V (`signoff sim signoff/cases.toml ugf` on the
+cells of this revision, which are those of the run above). At 3.6 V and
+125 C with the same passives, a crossing of the Crossings document outside
+CI, B's ugf variation reads 27.5%.
 Against the run before the second bandwidth (revision 37f06a0) the supply
 rejection at 1 MHz fell by about 3 dB, through the switches' levels, and the
 offset rose by about 2 mV.
@@ -199,11 +206,12 @@ its response and its two-tone transient to `build/sim/response.png`.
 (`make klayout-lvs`), then `signoff run signoff/opamp.toml` (the drawn opamp
 alone: DRC, LVS, extraction, one row and the planted layout fault),
 `signoff run signoff/igf.toml` (every row of the filter) and
-`signoff run signoff/cases.toml` (the ugf and phase margin rows at two
-crossings where opamp B's ugf variation came nearest to or beyond its row), and prints
-`signoff/pending`. This is what CI runs, through `.ci/run`. A clean-clone
-run of revision d021aa4 on 8 cores took 58 minutes, against an aim of 30
-(listed in `signoff/pending` as ci-time). The ugf bench takes most of it: one
+`signoff run signoff/cases.toml` (the ugf and phase margin rows at three
+crossings where opamp B's ugf variation or phase margin came nearest to or
+beyond its row), and prints `signoff/pending`. This is what CI runs, through
+`.ci/run`. A clean-clone run of revision b1684d7, with two of those
+crossings, took 69 minutes on 8 cores, against an aim of 30 (listed in
+`signoff/pending` as ci-time). The ugf bench takes most of it: one
 slow ramp of the common mode gives each point its nodesets, and the points
 then run in parallel (`IGF_JOBS` caps them).
 
