@@ -1158,8 +1158,8 @@ ss_bcs_3v0_125c (as drawn the same decks read 33.0, 24.7 and 29.1%, and
    1.6 um to the right; DRC, LVS and the KLayout LVS passed, ft_mid 86.0,
    92.6 and 68.3 MHz), with every bench of signoff/igf.toml by ``signoff
    sim`` at the three locked corners, and the ugf bench at the crossings.
-   The phase margin held
-   everywhere it was read: 60.3 deg at ff_3v6_125c, 65.7 at tt_3v3_27c, and
+   The phase margin held everywhere it was read: 60.3 deg at ff_3v6_125c,
+   65.7 at tt_3v3_27c, and
    56.9, 62.5 and 67.7 deg at ss_bcs_3v0_125c, ss_3v0_125c and
    ff_wcs_3v6_125c. B's ugf variation read 24.5% at ff_3v6_125c (23.3% with
    1.21 pF), 19.9% at tt_3v3_27c, and 32.8, 24.1 and 30.4% at the three

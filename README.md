@@ -209,9 +209,8 @@ alone: DRC, LVS, extraction, one row and the planted layout fault),
 `signoff run signoff/cases.toml` (the ugf and phase margin rows at three
 crossings where opamp B's ugf variation or phase margin came nearest to or
 beyond its row), and prints `signoff/pending`. This is what CI runs, through
-`.ci/run`. A clean-clone run of revision b1684d7, with two of those
-crossings, took 69 minutes on 8 cores, against an aim of 30 (listed in
-`signoff/pending` as ci-time). The ugf bench takes most of it: one
+`.ci/run`. A clean-clone run of revision 0c2f2a4 took 66.5 minutes on 8
+cores, against an aim of 30 (listed in `signoff/pending` as ci-time). The ugf bench takes most of it: one
 slow ramp of the common mode gives each point its nodesets, and the points
 then run in parallel (`IGF_JOBS` caps them).
 
