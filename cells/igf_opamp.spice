@@ -29,10 +29,10 @@ xrpo2 fp2 fpg vss vss sg13_hv_nmos w=96u l=3u ng=12 ; 1:1 to one diode half, fro
 
 * The mirror gates are fed through resistors, so that the return acts on the signal's harmonics
 * but fades near ft. A return at full speed adds the pairs' common-mode current step to the
-* differential signal at each hand-over, which raised ft by 7% there and cost phase margin.
-* A pole near 10 MHz (60 um) let the return lag the fifth harmonic of a 1 MHz signal, which
-* position B's filter section lifts about five times at its 5 MHz edge: THD under mismatch
-* read -45.5 dBc; 20 um moves the pole to about 30 MHz: -46.6 dBc, for 0.8 degree of phase margin.
-xrfn fnr fng vss rppd w=2u l=20u b=0 ; about 2.7 kohm, with the gates of xrno1 and xrno2 a pole near 30 MHz
-xrfp fpr fpg vss rppd w=2u l=20u b=0 ; about 2.7 kohm, with the gates of xrpo1 and xrpo2
+* differential signal at each hand-over, which raises ft there, where the phase margin is least.
+* A slower return lags the fifth harmonic of a 1 MHz signal, which position B's filter section
+* lifts about five times at its 5 MHz edge, and THD under mismatch rises: the pole sits near
+* 15 MHz, between the two.
+xrfn fnr fng vss rppd w=1u l=20u b=0 ; about 5.2 kohm, 1 um wide to fit the drawn 20 um; with the gates of xrno1 and xrno2 a pole near 15 MHz
+xrfp fpr fpg vss rppd w=1u l=20u b=0 ; about 5.2 kohm, with the gates of xrpo1 and xrpo2
 .ends

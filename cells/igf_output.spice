@@ -19,11 +19,11 @@ xmd3 nd1 nd1 vss vss sg13_hv_nmos w=14.4u l=0.45u ng=6 ; replica of xmon at 3/25
 xmd4 nab nab nd1 vss sg13_hv_nmos w=16u l=0.5u ng=2 ; replica of xmfn at twice its width, at I0
 xmsn nab pbias vdd vdd sg13_hv_pmos w=30u l=2u ng=4 ; unit source, I0
 
-xccn out fp2 cap_cmim w=28.3u l=28.3u ; whole cc on the vss side, 1.21 pF, sized on the extracted opamp for 55 degrees in position b at ff
+xccn out fp2 cap_cmim w=29.9u l=29.9u ; whole cc on the vss side, 1.35 pF, sized on the extracted opamp for 55 degrees in position b with 5 pF alone where ft peaks, slow with bcs passives, 3.0 V, 125 C
 
 * fp2 follows about 0.13 of the supply ripple through the summing stage's
 * self-bias, and xccn turns that into current at the output gates. xccd
 * injects the opposite current from vdd.
-xccd fp2 vdd cap_cmim w=13.1u l=13.1u ; 0.27 pF, cancels the ripple current of xccn
+xccd fp2 vdd cap_cmim w=13.8u l=13.8u ; 0.30 pF, 0.22 of xccn, cancels the ripple current of xccn
 
 .ends

@@ -190,19 +190,20 @@ of that run was not split by cause.
 Opamp B with its load
 ---------------------
 
-The ugf bench of revision 67a7569 reads each position's gain through a source
-in series with inn, so that the out pin drives its own network, and takes B's
-phase margin with 5 pF || 10 kohm, with 5 pF alone and with nothing on out.
-It was run at the crossings that set passives against transistors at both
-ends of the supply and of the temperature range, at ff_3v0_125c and at
-ss_3v0_125c, by ``signoff sim benches/study/crossings.toml BENCH --corner
-C``; for ff_wcs_3v6_125c, ss_3v0_125c and ss_bcs_3v0_125c the ugf figures
-come from ``signoff sim signoff/cases.toml ugf``, whose corners are the same.
-The rows of ss_bcs_3v0_m40c, ff_wcs_3v6_125c and ff_3v0_125c come from the
-working tree of revision 67a7569, the others from this revision's; the cells
-are the same in both. The startup, ac and pin benches were not run at
-ss_3v0_125c with this bench. Both opamps are simulated from the extracted
-opamp.
+The ugf bench reads each position's gain through a source in series with
+inn, so that the out pin drives its own network, and takes B's phase margin
+with 5 pF || 10 kohm, with 5 pF alone and with nothing on out. The ugf and
+ac benches were run with this revision's cells (Cc of 1.35 pF, the
+common-mode return's gate resistors at about 5.2 kohm) at the crossings that
+set passives against transistors at both ends of the supply and of the
+temperature range, at ff_3v0_125c and at ss_3v0_125c, by ``signoff sim
+benches/study/crossings.toml BENCH --corner C`` (ac with ``--at bw=0,1``);
+for ss_3v0_125c and ss_bcs_3v0_125c the ugf figures come from ``signoff sim
+signoff/cases.toml ugf``, whose corners and decks are the same. The
+start-up, gate voltage and pin columns come from the cells of revision
+0c2f2a4 (Cc of 1.21 pF, gate resistors of 2.7 kohm) and were not run again;
+the pin bench simulates igf_bw alone, which did not change. Both opamps are
+simulated from the extracted opamp.
 
 .. list-table::
    :header-rows: 1
@@ -216,101 +217,100 @@ opamp.
      - gate voltage on the ramps, at most 3.3 V
      - pin thresholds and hysteresis (vdd)
    * - ss_bcs_3v0_m40c
-     - 9.9 / 13.9
-     - 53.8
+     - 10.0 / 14.8
+     - 60.5
      - 0
-     - 5.95 / 12.39
+     - 5.94 / 12.28
      - 2.53
      - 0.561 / 0.423 / 0.138
    * - ss_bcs_3v0_125c
-     - 24.3 / 33.0
-     - 49.8
+     - 24.0 / 32.2
+     - 57.6
      - 0
-     - 5.66 / 11.51
+     - 5.65 / 11.43
      - 2.53
      - 0.564 / 0.427 / 0.137
    * - ss_bcs_3v6_m40c
-     - 12.5 / 15.3
-     - 55.2
+     - 12.4 / 15.6
+     - 61.6
      - 0
-     - 5.96 / no operating point
+     - 5.96 / 12.42
      - 3.03
      - 0.556 / 0.421 / 0.135
    * - ss_bcs_3v6_125c
-     - 18.3 / 27.5
-     - 55.3
+     - 17.8 / 26.7
+     - 62.2
      - 0
-     - 5.77 / 11.99
+     - 5.77 / 11.89
      - 3.04
      - 0.560 / 0.425 / 0.134
    * - ff_wcs_3v0_m40c
-     - 14.8 / 21.4
-     - 61.4
+     - 14.8 / 21.2
+     - 68.0
      - 0
      - 4.03 / no operating point
      - 2.55
      - 0.556 / 0.421 / 0.135
    * - ff_wcs_3v0_125c
-     - 13.3 / 23.9
-     - 61.5
+     - 13.4 / 23.8
+     - 68.5
      - 0
-     - 3.91 / 8.10
+     - 3.90 / 8.03
      - 2.55
      - 0.560 / 0.425 / 0.135
    * - ff_wcs_3v6_m40c
-     - 17.1 / 22.8
-     - 60.9
+     - 16.9 / 22.0
+     - 67.2
      - 0
-     - 4.04 / no operating point
+     - 4.04 / 8.43
      - 3.06
      - 0.553 / 0.427 / 0.127
    * - ff_wcs_3v6_125c
-     - 16.6 / 29.1
-     - 61.9
+     - 16.6 / 29.2
+     - 68.2
      - 0
-     - 3.92 / 8.18
+     - 3.91 / 8.11
      - 3.06
      - 0.558 / 0.427 / 0.131
    * - ff_3v0_125c
-     - 12.6 / 21.4
-     - 57.3
+     - 13.0 / 21.6
+     - 64.2
      - 0
-     - 4.70 / 9.75
+     - 4.69 / 9.66
      - 2.54
      - 0.560 / 0.426 / 0.135
    * - ss_3v0_125c
-     - 17.5 / 24.8
-     - 55.8
+     - 17.4 / 23.6
+     - 63.3
      - not run
-     - not run
+     - 4.66 / 9.48
      - not run
      - not run
 
 Opamp B's ugf variation fails the 25% row with fast transistors and wcs
-passives at 3.6 V and 125 C, and reads 24.8% at ss_3v0_125c. With slow
-transistors and bcs passives at 3.0 V and 125 C, opamp B fails the ugf
-variation row and the phase margin row, with 5 pF || 10 kohm and with 5 pF
-alone: 33.0% (77.5 MHz at 2.8 V to 103.1 MHz at 1.25 V), and 51.6 and
-49.8 deg at 1.15 V. These three cases stand as rows in
-``signoff/cases.toml``, which CI runs, and the misses stand in
-``signoff/pending``. With 5 pF alone on out, B's phase margin also fails
-55 deg at ss_bcs_3v0_m40c (53.8 deg at 1.05 V, 56.1 deg with 5 pF ||
-10 kohm); at both bcs crossings the fast passives raise the reference current
-and with it ft, and the least margin sits at the lower hand-over, where ft
-peaks. These crossings are listed in ``signoff/pending``. The least phase
-margin elsewhere is B's with 5 pF alone. B's ugf variation also fails at
-ss_bcs_3v6_125c (27.5%, 82.2 MHz at 3.4 V to 104.8 MHz at 1.925 V), listed in
-``signoff/pending`` (crossing-ugf); there and at ss_bcs_3v6_m40c B's phase
-margin with 5 pF alone holds by 0.3 and 0.2 deg.
+passives at 3.6 V and 125 C (29.2%), and with slow transistors and bcs
+passives at 3.0 V and 125 C (32.2%) and at 3.6 V and 125 C (26.7%); at
+ss_3v0_125c it reads 23.6%. The first two stand as rows in
+``signoff/cases.toml``, which CI runs, beside ss_3v0_125c, and the three
+misses stand in ``signoff/pending`` (cases:spec:ugf_variation and
+crossing-ugf). At the bcs crossings the fast passives raise the reference
+current and with it ft, most at the lower hand-over, where ft peaks, while
+at 3.0 V the upper end falls with 0.2 V across the output pull-up. The phase
+margin holds 55 deg at every crossing in the table; the least is B's with
+5 pF alone, 57.6 deg at ss_bcs_3v0_125c at 1.125 V.
 
-In the 10 MHz setting the ac bench finds no operating point at
-ss_bcs_3v6_m40c, ff_wcs_3v0_m40c and ff_wcs_3v6_m40c (Newton, gmin stepping
-and source stepping fail from the deck's nodesets, and the bench allows no
-transient start). With bw high the startup bench powers the filter up at
-ff_wcs_3v0_m40c and reads a start-up of 0 us, so a bias point exists there;
-the edge of the 10 MHz setting at these crossings is not read. This stands
-in ``signoff/pending`` (crossing-ac-10m).
-The other crossings of the tables above were not run again with this bench.
+In the 10 MHz setting the ac bench finds no operating point at fs_3v3_27c
+and ff_wcs_3v0_m40c (Newton, gmin stepping and source stepping fail from the
+deck's nodesets, and the bench allows no transient start). On the cells of
+revision 0c2f2a4 it failed at ss_bcs_3v6_m40c, ff_wcs_3v0_m40c and
+ff_wcs_3v6_m40c and read 10.04 MHz at fs_3v3_27c. Cc and the gate resistors
+carry no direct current, so the operating point is the same and Newton's
+path differs. With bw high the startup bench powered the filter up at
+ff_wcs_3v0_m40c (start-up 0 us, revision 0c2f2a4), so a bias point exists
+there. The edge of the 10 MHz setting at these two crossings is not read;
+this stands in ``signoff/pending`` (crossing-ac-10m).
+The other crossings of the tables above were not run again with the ugf
+bench.
 
 The earlier run, ``IGF_JOBS=1 make crossings`` on the schematic of revision
 2cf42ee (before the keepers of the common-mode return, before the opamp was
@@ -321,11 +321,11 @@ with the ugf variation at most 20.7% (ss_3v0_125c) and the least phase margin
 Second bandwidth
 ----------------
 
-The ac and pin benches were run at every crossing on the extracted opamp with
-the cells of the revision that added the second bandwidth, by
-``signoff sim benches/study/crossings.toml ac --corner C --at bw=0,1`` and
-``signoff sim benches/study/crossings.toml pin --corner C``. The ugf and
-startup benches were not run again at the crossings for that revision.
+The edges come from ``signoff sim benches/study/crossings.toml ac --corner C
+--at bw=0,1`` on the extracted opamp with this revision's cells, the pin
+thresholds from ``signoff sim benches/study/crossings.toml pin --corner C``
+with the cells of the revision that added the second bandwidth (igf_bw has
+not changed since). The startup bench was not run again at these crossings.
 
 .. list-table::
    :header-rows: 1
@@ -338,48 +338,49 @@ startup benches were not run again at the crossings for that revision.
      - Falling threshold (vdd)
      - Hysteresis (vdd)
    * - ss_3v6_m40c
-     - 4.04
-     - 8.46
+     - 4.03
+     - 8.39
      - 0.556
      - 0.421
      - 0.134
    * - sf_3v3_27c
-     - 4.81
-     - 10.03
+     - 4.80
+     - 9.94
      - 0.559
      - 0.425
      - 0.134
    * - fs_3v3_27c
-     - 4.81
-     - 10.04
+     - 4.80
+     - no operating point
      - 0.555
      - 0.421
      - 0.135
    * - ss_3v0_125c
-     - 4.67
-     - 9.57
+     - 4.66
+     - 9.48
      - 0.564
      - 0.426
      - 0.137
    * - ff_3v0_m40c
-     - 4.86
-     - 10.18
+     - 4.85
+     - 10.09
      - 0.557
      - 0.422
      - 0.135
    * - tt_wcs_3v3_27c
      - 3.99
-     - 8.33
+     - 8.26
      - 0.557
      - 0.423
      - 0.134
    * - tt_bcs_3v3_27c
      - 5.90
-     - 12.33
+     - 12.22
      - 0.557
      - 0.423
      - 0.134
 
-Every figure lies within its row (edge 3.8 to 6.5 MHz and 7.6 to 13 MHz,
-thresholds 0.3 to 0.7·vdd, hysteresis at least 0.1·vdd). At ss_3v6_m40c the
-10 MHz edge reads 8.46 MHz, 11% above its limit.
+Every figure read lies within its row (edge 3.8 to 6.5 MHz and 7.6 to
+13 MHz, thresholds 0.3 to 0.7·vdd, hysteresis at least 0.1·vdd); the 10 MHz
+edge at fs_3v3_27c is not read. At ss_3v6_m40c the
+10 MHz edge reads 8.39 MHz, 10% above its limit.

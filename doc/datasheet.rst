@@ -147,22 +147,18 @@ The following stand open in the sign-off, each with its reason in
   limit or broke the inp capacitance and phase margin rows, so no clamp is in
   the cell.
 - The stretch aim of 12% for the ugf variation is missed by position B at
-  every corner. The binding 25% row holds at the three corners (18.7, 18.7
-  and 23.3% in B at tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c) and is missed by
-  B with fast transistors and wcs passives at 3.6 V and 125 C (29.1%), and
-  with slow transistors and bcs passives at 3.6 V and 125 C (27.5%, the
-  Crossings document).
-- With slow transistors and bcs passives at 3.0 V and 125 C, opamp B fails
-  the ugf variation row and the phase margin row, with 5 pF || 10 kohm and
-  with 5 pF alone: 33.0%, and 51.6 and 49.8 deg.
-- With 5 pF and no resistor on out, opamp B fails the 55 deg phase margin at
-  ff_3v6_125c (54.3 deg). The phase margin row covers 5 pF || 10 kohm, 5 pF
-  alone and no load on out.
+  every corner. The binding 25% row holds at the three corners (18.8, 18.7
+  and 23.6% in B at tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c) and is missed by
+  B with fast transistors and wcs passives at 3.6 V and 125 C (29.2%), and
+  with slow transistors and bcs passives at 3.0 V and 125 C (32.2%) and at
+  3.6 V and 125 C (26.7%, the Crossings document). The phase margin row
+  holds at each of them.
 - The generated table and the unity-gain frequency curve above read B's gain
   in the loop probe's voltage-injection run, which leaves the out pin without
-  its load, and understate B's ugf variation. The figures in this list come
-  from the repaired ugf bench (README, section Results). The generated parts
-  have not been written again from it.
+  its load, and understate B's ugf variation, and they come from the cells
+  before Cc was raised to 1.35 pF. The figures in this list come from the
+  repaired ugf bench on this revision's cells (README, section Results). The
+  generated parts have not been written again from it.
 - The input stage's own budgets for ft variation and the PMOS pair's offset
   are missed.
 

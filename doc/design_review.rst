@@ -330,12 +330,12 @@ another run.
    * - B's gain was read with the probe's source between out pin and
        network, and 5 pF alone was never applied.
      - serious
-     - Gain read through a source in series with inn, position b5 added,
-       misses pending.
+     - Gain read through a source in series with inn, position b5 added;
+       Cc of 1.35 pF mends b5's margin, ugf misses pending.
      - ``ugf`` bench, signoff/cases.toml
    * - Slow transistors met bcs passives only cold; hot at 3.0 V, B missed
        the ugf and phase margin rows.
      - serious
-     - Crossing kept in cases. Cc of 1.35 pF held the margin but broke ugf
-       at ff_wcs_3v0_125c; misses pending.
+     - Crossing kept in cases. Cc of 1.35 pF with slower return gates holds
+       the margin; B's ugf misses pending.
      - ``ugf`` bench, signoff/cases.toml

@@ -1173,12 +1173,33 @@ ss_bcs_3v0_125c (as drawn the same decks read 33.0, 24.7 and 29.1%, and
    place of 20, on the decks: 32.1, 23.5 and 29.0%, 57.8 deg, and 23.6% at
    ff_wcs_3v0_125c on nine points (25.0% on the same points without the
    longer resistors); at ff_3v6_125c and tt_3v3_27c B read 23.4 and 18.2%,
-   with 61.0 and 66.4 deg, on nine points each. It was not drawn, and THD
-   under mismatch, for which the resistors were shortened from 60 to 20 um
-   (section Fifth harmonic at the filter edge under mismatch), was not run
-   with it.
+   with 61.0 and 66.4 deg, on nine points each.
+#. The same, drawn: xccn 29.9 um and xccd 13.8 um square, and xrfn and xrfp
+   1 um wide in the 20 um that the layout had for them (about 5.2 kohm, as
+   40 um at 2 um). ``signoff run signoff/opamp.toml`` passed (ft_mid 86.0,
+   92.6 and 68.3 MHz) and ``make klayout-lvs`` passed. ``signoff sim
+   signoff/igf.toml ugf`` at the three locked corners read B's ugf variation
+   18.8, 18.7 and 23.6% (18.7, 18.7 and 23.3% before) and the least phase
+   margin 66.3, 68.7 and 60.9 deg (59.5, 61.9 and 54.3 before); in the
+   10 MHz setting 18.8, 18.0 and 22.7%. At the crossings (``signoff sim
+   signoff/cases.toml ugf`` and ``signoff sim benches/study/crossings.toml
+   ugf``) B read 32.2% and 57.6 deg at ss_bcs_3v0_125c, 29.2% and 68.2 deg at
+   ff_wcs_3v6_125c, 23.8% and 68.5 deg at ff_wcs_3v0_125c (23.9% before),
+   14.8% and 60.5 deg at ss_bcs_3v0_m40c (53.8 deg before), 15.6% and
+   61.6 deg at ss_bcs_3v6_m40c, 26.7% and 62.2 deg at ss_bcs_3v6_125c
+   (27.5% before), 23.6% and 63.3 deg at ss_3v0_125c (24.8% before), and
+   21.6, 21.2 and 22.0% with 64.2, 68.0 and 67.2 deg at ff_3v0_125c,
+   ff_wcs_3v0_m40c and ff_wcs_3v6_m40c. THD under mismatch, 5 seeds, on the decks
+   with the drawn sizes and the former wiring, read -47.6, -50.9 and
+   -47.8 dBc at the three locked corners (-48.0, -50.9 and -48.2 with 20 um);
+   noise, supply rejection and the clip bench's gate voltage moved by at
+   most 0.3 uVrms, 0.4 dB and 0.02 V (3.58 V at ff_3v6_125c, a listed miss).
+   Kept: the phase margin holds 55 deg wherever it was read, and the ugf row
+   holds wherever it held.
 
-No change was kept. The phase margin rows at ff_3v6_125c and at this crossing
-and the ugf row at this crossing stay in ``signoff/pending``. The last
-attempt is the candidate that these runs leave; it needs its layout and every
-row before it can be judged.
+The phase margin rows at ff_3v6_125c and at the bcs crossings are met. B's
+ugf variation still misses 25% at ss_bcs_3v0_125c, ff_wcs_3v6_125c and
+ss_bcs_3v6_125c, and those rows stay in ``signoff/pending``: the lower
+hand-over's ft peak and the upper end's fall with 0.2 V across the pull-up
+each span about ten points there, and no change tried moved B by more than
+about a point without breaking another case.

@@ -192,7 +192,8 @@ KLayout main and extra DRC decks, LVS by Magic and netgen, and extraction
 extracted opamp at vdd/2, open loop, with I0 of 40 uA from ideal sources and
 the load of filter position b (10 kohm and 5 pF), at least 50 MHz. The planted
 fault ``layout_out_via`` drops the via between the output stage and the out
-port line, and lvs must catch it. On this revision the run reads:
+port line, and lvs must catch it. On this revision (Cc of 1.35 pF) the run
+reads:
 
 .. list-table::
    :header-rows: 1
@@ -204,9 +205,9 @@ port line, and lvs must catch it. On this revision the run reads:
    * - area
      - 62,075 um2
    * - wiring capacitance
-     - 3,924 fF in all
+     - 3,903 fF in all
    * - ft_mid at tt_3v3_27c, ss_3v0_m40c, ff_3v6_125c
-     - 95.3, 103.3 and 73.6 MHz
+     - 86.0, 92.6 and 68.3 MHz
    * - fault layout_out_via
      - caught by lvs (port out lacks the output devices and the top plate of
        xccn)

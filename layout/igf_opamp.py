@@ -212,9 +212,9 @@ def output_stage(labelled):
     connect(cell, 30.0, [n["out"], p["out"]])
 
     # compensation
-    cap_x, cap_d = 47.0, 77.5
-    place(cell, pcell("cmim", w="28.3u", l="28.3u"), cap_x, 0)
-    place(cell, pcell("cmim", w="13.1u", l="13.1u"), cap_d, 0)
+    cap_x, cap_d = 47.0, 79.1
+    place(cell, pcell("cmim", w="29.9u", l="29.9u"), cap_x, 0)
+    place(cell, pcell("cmim", w="13.8u", l="13.8u"), cap_d, 0)
     box(cell, "tm1", cap_x - 3.0, 5.0, cap_x + 1.0, 7.0)
     stack(cell, cap_x - 2.2, 6.0, "m2", "tm1")
     hline(cell, "m2", 43.0, cap_x - 2.2, 6.0)
@@ -227,7 +227,7 @@ def output_stage(labelled):
     stack(cell, cap_d + 3.0, 31.0, "m4", "m5")
 
     # supplies
-    width = cap_d + 13.3
+    width = cap_d + 14.0
     supply(cell, "m4", -1.0, width, 31.0)
     supply(cell, "m4", -1.0, width, -5.0)
     for x in (8.0, 20.0, 36.0):
@@ -483,8 +483,8 @@ def return_stage(labelled):
         vline(cell, "m3", -0.7, net_y - 0.3, net_y + 0.3)
 
     # gate resistors
-    low_p, high_p = resistor(cell, 105, 44.5, 20)
-    low_n, high_n = resistor(cell, 108, 45.5, 20)
+    low_p, high_p = resistor(cell, 105, 44.5, 20, w=1)
+    low_n, high_n = resistor(cell, 108, 45.5, 20, w=1)
 
     # channel
     names = ["fp1", "vss", "fp2", "fn1", "vdd", "fn2", "fpr", "fpg", "fnr", "fng"]
@@ -493,7 +493,7 @@ def return_stage(labelled):
     for tracks in (n1, g1, n2, g2, p1, h1, p2, h2, kp, kn):
         for net, net_y in tracks.items():
             joins[net].append(net_y)
-    for net, end, head in (("fpr", 106.0, low_p), ("fpg", 106.0, high_p), ("fnr", 109.0, low_n), ("fng", 109.0, high_n)):
+    for net, end, head in (("fpr", 105.5, low_p), ("fpg", 105.5, high_p), ("fnr", 108.5, low_n), ("fng", 108.5, high_n)):
         joins[net].append(head)
         hline(cell, "m2", x[net], end, head)
         via(cell, end, head, "m1", "m2")

@@ -49,7 +49,7 @@ node comes within about 0.3 V of the opposite rail at 3.6 V.
 | igf_bias | cells/igf_bias.spice | NMOS beta multiplier, K = 4, on one rppd resistor, with start-up. I0 = 40 uA at typical |
 | igf_input | cells/igf_input.spice | NMOS and PMOS pairs of four instances per device, current switches, degenerated 1:1 hand-over mirrors, replica switch levels, latch guard |
 | igf_summing | cells/igf_summing.spice | self-biased complementary folded cascode at about 2·I0 per branch |
-| igf_output | cells/igf_output.spice | class-AB common-source output at the kit's minimum length, floating class-AB control, cascode compensation of 1.21 pF |
+| igf_output | cells/igf_output.spice | class-AB common-source output at the kit's minimum length, floating class-AB control, cascode compensation of 1.35 pF |
 | igf_opamp | cells/igf_opamp.spice | the three stages above, and a replica input stage on inn that returns the pairs' common-mode current to the folding nodes |
 | igf_bw | cells/igf_bw.spice | pin receiver with hysteresis and its own pull-down, and the drivers of the switch gates sn and sp |
 | igf_rc_a, igf_rc_b | cells/igf_rc_a.spice, cells/igf_rc_b.spice | one biquad's resistors and capacitors, each resistor's parallel resistor with its CMOS switch, the gate feeds and clipping clamps, and the switches' filtered NWell |
@@ -108,19 +108,15 @@ marked open stand in `signoff/pending` with their reason.
 | model edge against transistors | within 5% | -0.16% | -0.11% | -0.21% | met |
 
 The stretch aim of 12% for the ugf variation is missed by position B at every
-corner. With 5 pF and no resistor on out, opamp B fails the 55 deg phase margin
-at ff_3v6_125c (54.3 deg at 1.025 V, 56.4 deg with 5 pF || 10 kohm).
-signoff/cases.toml, which CI also runs, holds the ugf and phase margin rows at
-three crossings. Opamp B's ugf variation fails 25% with fast transistors and
-wcs passives at 3.6 V and 125 C (ff_wcs_3v6_125c, 29.1%), and reads 24.8% at
-ss_3v0_125c. The phase margin there reads 61.9 and 55.8 deg. With slow
-transistors and bcs passives at 3.0 V and 125 C (ss_bcs_3v0_125c), opamp B
-fails the ugf variation row and the phase margin row, with 5 pF || 10 kohm
-and with 5 pF alone: 33.0% (77.5 MHz at 2.8 V to 103.1 MHz at 1.25 V), and
-51.6 and 49.8 deg at 1.15 V (`signoff sim signoff/cases.toml ugf` on the
-cells of this revision, which are those of the run above). At 3.6 V and
-125 C with the same passives, a crossing of the Crossings document outside
-CI, B's ugf variation reads 27.5%.
+corner. signoff/cases.toml, which CI also runs, holds the ugf and phase
+margin rows at three crossings. Opamp B's ugf variation fails 25% with fast
+transistors and wcs passives at 3.6 V and 125 C (ff_wcs_3v6_125c, 29.2%,
+57.5 to 74.2 MHz) and with slow transistors and bcs passives at 3.0 V and
+125 C (ss_bcs_3v0_125c, 32.2%, 73.5 to 97.1 MHz), and reads 23.6% at
+ss_3v0_125c; the phase margin holds there, at 68.2, 57.6 and 63.3 deg
+(`signoff sim signoff/cases.toml ugf` on the cells of this revision). At
+3.6 V and 125 C with bcs passives, a crossing of the Crossings document
+outside CI, B's ugf variation reads 26.7%.
 Against the run before the second bandwidth (revision 37f06a0) the supply
 rejection at 1 MHz fell by about 3 dB, through the switches' levels, and the
 offset rose by about 2 mV.
@@ -168,15 +164,15 @@ The aims of the Second bandwidth document are met but for the largest gate
 voltage of the bw path at ff_3v6_125c (3.27 V against an aim of 3.1 V), the
 ft variation aim of 13%, missed by both positions at every corner in the
 10 MHz setting (13.2 to 22.4%), and the phase margin aim of 58 deg in the
-5 MHz setting at ff_3v6_125c (54.3 deg).
+5 MHz setting at the crossing ss_bcs_3v0_125c (57.6 deg).
 The gate feeds take their 200 kohm, and the clamps their size, from the
 trade recorded in Design failures.
 
 Budgets inside the opamp, from the make targets below on the schematic of
 revision e296d8c. Its cells differ from this revision's in the keeper xrkn
-(0.5/2 um there, 1.5/6 um here), in Cc (1.14 pF there, 1.21 pF here) and in
+(0.5/2 um there, 1.5/6 um here), in Cc (1.14 pF there, 1.35 pF here) and in
 the stages' estimated wire loads, which the drawn opamp replaces, and in the
-common-mode return's gate resistors (60 um there, 20 um here). The two rows
+common-mode return's gate resistors (60 by 2 um there, 20 by 1 um here). The two rows
 marked extracted come from the run above, over the whole range.
 
 | Budget | Aim | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c | Status |
