@@ -1189,17 +1189,20 @@ ss_bcs_3v0_125c (as drawn the same decks read 33.0, 24.7 and 29.1%, and
    61.6 deg at ss_bcs_3v6_m40c, 26.7% and 62.2 deg at ss_bcs_3v6_125c
    (27.5% before), 23.6% and 63.3 deg at ss_3v0_125c (24.8% before), and
    21.6, 21.2 and 22.0% with 64.2, 68.0 and 67.2 deg at ff_3v0_125c,
-   ff_wcs_3v0_m40c and ff_wcs_3v6_m40c. THD under mismatch, 5 seeds, on the decks
-   with the drawn sizes and the former wiring, read -47.6, -50.9 and
-   -47.8 dBc at the three locked corners (-48.0, -50.9 and -48.2 with 20 um);
-   noise, supply rejection and the clip bench's gate voltage moved by at
-   most 0.3 uVrms, 0.4 dB and 0.02 V (3.58 V at ff_3v6_125c, a listed miss).
-   Kept: the phase margin holds 55 deg wherever it was read, and the ugf row
-   holds wherever it held.
+   ff_wcs_3v0_m40c and ff_wcs_3v6_m40c; at the six other crossings of the
+   Crossings document B read 14.4 to 23.7% and at least 62.0 deg. The
+   clean-clone CI run of revision 96ae666 read THD under mismatch (5 seeds)
+   at -47.6, -50.9 and -47.8 dBc at the three locked corners (-48.0, -50.9
+   and -48.2 with 20 um), and every row of signoff/igf.toml met but the
+   clip bench's gate voltage (3.58 V at ff_3v6_125c, a listed miss, 3.56 V
+   before) and the ugf variation's stretch aim of 12%, as before; noise and
+   supply rejection moved by at most 0.3 uVrms and 0.4 dB. Kept: the phase
+   margin holds 55 deg wherever it was read, and the ugf row holds wherever
+   it held.
 
-The phase margin rows at ff_3v6_125c and at the bcs crossings are met. B's
-ugf variation still misses 25% at ss_bcs_3v0_125c, ff_wcs_3v6_125c and
-ss_bcs_3v6_125c, and those rows stay in ``signoff/pending``: the lower
+The phase margin rows are met at the locked corners and at every crossing
+run. B's ugf variation still misses 25% at ss_bcs_3v0_125c, ff_wcs_3v6_125c
+and ss_bcs_3v6_125c, and those rows stay in ``signoff/pending``: the lower
 hand-over's ft peak and the upper end's fall with 0.2 V across the pull-up
 each span about ten points there, and no change tried moved B by more than
 about a point without breaking another case.
