@@ -182,8 +182,9 @@ unloaded.
 
 That bench read position B's gain in its probe's voltage-injection run,
 which leaves the out pin without its load, so B's ugf variation in this table
-reads low (16.3% at ss_3v0_125c against 24.8% loaded, in the table below), and
-it never loaded B with 5 pF alone.
+reads low (16.3% at ss_3v0_125c, against 24.8% loaded on the cells of
+revision 0c2f2a4; the table below gives 23.6% on this revision's), and it
+never loaded B with 5 pF alone.
 tt_bcs_3v3_27c gives the least phase margin there, 57.7 deg. The per-point ft
 of that run was not split by cause.
 
