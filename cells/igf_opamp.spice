@@ -33,6 +33,6 @@ xrpo2 fp2 fpg vss vss sg13_hv_nmos w=96u l=3u ng=12 ; 1:1 to one diode half, fro
 * A slower return lags the fifth harmonic of a 1 MHz signal, which position B's filter section
 * lifts about five times at its 5 MHz edge, and THD under mismatch rises: the pole sits near
 * 15 MHz, between the two.
-xrfn fnr fng vss rppd w=1u l=20u b=0 ; about 5.2 kohm, 1 um wide to fit the drawn 20 um; with the gates of xrno1 and xrno2 a pole near 15 MHz
+xrfn fnr fng vss rppd w=1u l=20u b=0 ; about 5.2 kohm, 1 um wide to fit the drawn 20 um; with the gates of xrno1 and xrno2 a pole estimated near 15 MHz (half that of 2.7 kohm)
 xrfp fpr fpg vss rppd w=1u l=20u b=0 ; about 5.2 kohm, with the gates of xrpo1 and xrpo2
 .ends

@@ -212,9 +212,12 @@ def output_stage(labelled):
     connect(cell, 30.0, [n["out"], p["out"]])
 
     # compensation
-    cap_x, cap_d = 47.0, 79.1
-    place(cell, pcell("cmim", w="29.9u", l="29.9u"), cap_x, 0)
-    place(cell, pcell("cmim", w="13.8u", l="13.8u"), cap_d, 0)
+    # square sides of xccn and xccd as in the schematic, xccd 2.2 um to the right of xccn
+    side_n, side_d = 29.9, 13.8
+    cap_x = 47.0
+    cap_d = cap_x + side_n + 2.2
+    place(cell, pcell("cmim", w=f"{side_n}u", l=f"{side_n}u"), cap_x, 0)
+    place(cell, pcell("cmim", w=f"{side_d}u", l=f"{side_d}u"), cap_d, 0)
     box(cell, "tm1", cap_x - 3.0, 5.0, cap_x + 1.0, 7.0)
     stack(cell, cap_x - 2.2, 6.0, "m2", "tm1")
     hline(cell, "m2", 43.0, cap_x - 2.2, 6.0)
@@ -227,7 +230,7 @@ def output_stage(labelled):
     stack(cell, cap_d + 3.0, 31.0, "m4", "m5")
 
     # supplies
-    width = cap_d + 14.0
+    width = cap_d + side_d + 0.2
     supply(cell, "m4", -1.0, width, 31.0)
     supply(cell, "m4", -1.0, width, -5.0)
     for x in (8.0, 20.0, 36.0):

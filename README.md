@@ -100,7 +100,7 @@ marked open stand in `signoff/pending` with their reason.
 | supply rejection at 10 MHz (stretch) | at least 20 dB | 41.9 | 41.7 | 41.3 | met |
 | THD, 1 MHz, 2 Vpp | at most -46 dBc | -51.0 | -52.3 | -50.2 | met |
 | output noise, 1 kHz to 5 MHz | at most 250 uVrms | 93.3 | 91.7 | 92.3 | met |
-| output offset, \|mean\| + 3 sigma, 30 seeds | at most 20 mV | 8.6 | 8.2 | 9.0 | met |
+| output offset, \|mean\| + 3 sigma, 30 seeds | at most 20 mV | 9.0 | 8.5 | 9.5 | met |
 | supply current, typical | at most 5 mA | 2.29 | | | met |
 | start-up after a 1 us or 100 us ramp | at most 10 us | 0 | 0 | 0 | met |
 | passband gain at 1 MHz, whole filter from power-up | -0.3 to 0.3 dB | -0.04 | | | met |
@@ -130,7 +130,7 @@ Rows of the project's own, from the same run:
 | largest gate voltage, input stepped to each rail | at most 3.3 V | 3.37 | 3.10 | 3.58 | open |
 | supply current after a dip to 2.0 V over before | at most 1.05 | 1.00 | 1.00 | 1.00 | met |
 | THD under mismatch, worst of 5 seeds | at most -46 dBc | -47.6 | -50.9 | -47.8 | met |
-| change of inp's capacitance over 0.2 V to vdd-0.2 V, opamp B | at most 75 fF | 68.1 | 66.4 | 71.1 | met |
+| change of inp's capacitance over 0.2 V to vdd-0.2 V, opamp B | at most 75 fF | 68.2 | 66.4 | 71.1 | met |
 
 A start-up time of 0 means that the reference and both followers had settled
 before vdd reached 90% of its final value. An "open" row means that the
