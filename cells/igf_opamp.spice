@@ -5,7 +5,7 @@
 .subckt igf_opamp vdd vss nbias pbias inp inn out
 xin vdd vss nbias pbias inp inn fn1 fn2 fp1 fp2 igf_input
 xsum vdd vss fn1 fn2 fp1 fp2 gp gn igf_summing
-xout vdd vss nbias pbias gp gn fp2 out igf_output
+xout vdd vss nbias pbias gp gn fn2 fp2 out igf_output
 
 * common-mode return
 * A replica stage with its drains tied draws the pairs' common-mode current, and equal halves of it

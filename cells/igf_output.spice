@@ -1,4 +1,4 @@
-.subckt igf_output vdd vss nbias pbias gp gn fp2 out
+.subckt igf_output vdd vss nbias pbias gp gn fn2 fp2 out
 
 * The idle current sets the output pole against the load of position b, and the density is kept
 * low enough that the devices stay near saturation with 0.2 V across them at the rail ends.
@@ -19,11 +19,17 @@ xmd3 nd1 nd1 vss vss sg13_hv_nmos w=14.4u l=0.45u ng=6 ; replica of xmon at 3/25
 xmd4 nab nab nd1 vss sg13_hv_nmos w=16u l=0.5u ng=2 ; replica of xmfn at twice its width, at I0
 xmsn nab pbias vdd vdd sg13_hv_pmos w=30u l=2u ng=4 ; unit source, I0
 
-xccn out fp2 cap_cmim w=29.9u l=29.9u ; whole cc on the vss side, 1.35 pF, sized on the extracted opamp for 55 degrees in position b with 5 pF alone where ft peaks, slow with bcs passives, 3.0 V, 125 C
+* Cc is split evenly between the two folding nodes, so that the Miller current returns to the
+* side that each pair drives, and position B's gain near ft does not depend on which output
+* device carries the load current.
+xccn out fp2 cap_cmim w=21.2u l=21.2u ; half of cc, 0.68 pF, 1.35 pF in all, sized on the extracted opamp for 55 degrees in position b with 5 pF alone
+xccp out fn2 cap_cmim w=21.2u l=21.2u ; the other half, on the vdd side
 
-* fp2 follows about 0.13 of the supply ripple through the summing stage's
-* self-bias, and xccn turns that into current at the output gates. xccd
-* injects the opposite current from vdd.
-xccd fp2 vdd cap_cmim w=13.8u l=13.8u ; 0.30 pF, 0.22 of xccn, cancels the ripple current of xccn
+* fn2 follows most of the supply ripple and fp2 a smaller part of it, through the summing
+* stage's self-bias, while out stays quiet, so xccp and xccn turn that ripple into current at
+* the folding nodes. xccd injects the opposite current from vdd into fp2. It also shunts fp2,
+* where half of the Miller current enters, so it is sized against B's ugf at slow transistors
+* with bcs passives rather than for a full cancellation.
+xccd fp2 vdd cap_cmim w=18u l=18u ; 0.49 pF, sized on the extracted opamp with the psrr, thd and ugf benches
 
 .ends

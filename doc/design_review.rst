@@ -331,11 +331,13 @@ another run.
        network, and 5 pF alone was never applied.
      - serious
      - Gain read through a source in series with inn, position b5 added;
-       Cc of 1.35 pF mends b5's margin, ugf misses pending.
+       Cc of 1.35 pF split evenly between fp2 and fn2, so that B's ft no
+       longer follows its load current.
      - ``ugf`` bench, signoff/cases.toml
    * - Slow transistors met bcs passives only cold; hot at 3.0 V, B missed
        the ugf and phase margin rows.
      - serious
      - Crossing kept in cases. Cc of 1.35 pF with slower return gates holds
-       the margin; B's ugf misses pending.
+       the margin; Cc split between the folding nodes, xrdn at 45 um, holds
+       B's ugf.
      - ``ugf`` bench, signoff/cases.toml

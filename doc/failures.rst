@@ -1200,9 +1200,65 @@ ss_bcs_3v0_125c (as drawn the same decks read 33.0, 24.7 and 29.1%, and
    margin holds 55 deg wherever it was read, and the ugf row holds wherever
    it held.
 
-The phase margin rows are met at the locked corners and at every crossing
-run. B's ugf variation still misses 25% at ss_bcs_3v0_125c, ff_wcs_3v6_125c
-and ss_bcs_3v6_125c, and those rows stay in ``signoff/pending``: the lower
-hand-over's ft peak and the upper end's fall with 0.2 V across the pull-up
-each span about ten points there, and no change tried moved B by more than
-about a point without breaking another case.
+After these changes the phase margin rows were met at the locked corners
+and at every crossing run, and B's ugf variation still missed 25% at
+ss_bcs_3v0_125c, ff_wcs_3v6_125c and ss_bcs_3v6_125c. None of them moved B
+by more than about a point without breaking another case; the cause they
+did not reach is in the next entry.
+
+Compensation returned to fp2 alone
+----------------------------------
+
+With the whole of Cc from out to fp2, the PMOS pair's signal current and the
+Miller current met at fp2, while the NMOS pair's signal entered at fn2 and
+reached gp through the PMOS cascode, and the Miller current reached gp only
+through gn and the floating class-AB control. On the ugf bench's decks at
+ff_wcs_3v6_125c, B's gain times frequency at 10 MHz rose from 53.9 MHz at
+0.2 V to 62.1 MHz at 3.15 V, 15%, which is the input stage's share, but its
+unity-gain frequency rose from 57.5 to 74.2 MHz, 29%: with 5 pF || 10 kohm,
+where the pull-up sources the load's current at the top of the range, B
+crossed unity 19% above its gain-bandwidth, and at 0.2 V 7% above.
+
+Changes were tried on the ugf bench's decks with the extracted opamp's
+netlist edited, at nine to eleven common modes per corner. Below, B's ugf
+variation at ff_wcs_3v6_125c and at ss_bcs_3v0_125c, A's at tt_3v3_27c
+(12.8% as drawn) and the least phase margin at ss_bcs_3v0_125c:
+
+#. Cc split evenly, 21.1 um squares from out to fp2 and from out to fn2:
+   19.5 and 20.0%, A 18.1%, 63.9 deg. B crossed unity at its gain-bandwidth
+   at both ends, and ft fell by 7 to 14%. The lone PMOS plateau, which xrdn
+   of 37 um had set near 94% of the middle gm for the old compensation, now
+   lay 7% under the middle in ft at tt_3v3_27c.
+#. 65% of Cc on fp2 and 35% on fn2: 20.9 and 19.5%, A 16.5%.
+#. The even split with xrdn, and its copy in the replica stage, at 41 um:
+   A 15.0%, B 18.8% at ss_bcs_3v0_125c. At 45 um: 12.9 and 20.1%, A 12.0%,
+   and B 15.0% at ff_3v6_125c.
+#. The last, drawn, with xccd at 22.3 um and then 24 um square (0.75 and
+   0.87 pF) to cancel the supply ripple that xccp draws from fn2, which
+   follows vdd. On the psrr bench's deck at tt_3v3_27c, xccd of 14, 18,
+   22.3, 24, 25, 26 and 30 um read 37.1, 39.5, 44.3, 47.3, 49.2, 50.4 and
+   43.6 dB at 1 MHz and 21.9, 25.4, 34.4, 44.0, 40.1, 34.4 and 23.9 dB at
+   10 MHz. With 24 um the ugf bench (``signoff sim signoff/igf.toml ugf``)
+   read 14.9, 15.3 and 17.7% at the three locked corners, but the least
+   phase margin fell to 60.9, 62.5 and 58.3 deg (66.3, 68.7 and 60.9 before),
+   and on the decks B read 25.5% and 58.4 deg at ss_bcs_3v0_125c: xccd
+   shunts fp2, where half of the Miller current now enters, to vdd, and
+   B's gain near ft rose again.
+#. xccd of 11 um (0.18 pF), for xccn's ripple alone, and xccr, a copy of
+   xccp from fn1 to vss, so that the ripple currents drawn from fn1 and fn2
+   were equal and the summing stage rejected them as common mode; drawn.
+   The psrr bench's decks read 47.8, 47.7 and 47.7 dB at 1 MHz and 57.2,
+   51.7 and 50.8 dB at 10 MHz at tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c.
+   The ugf bench read B at 9.4% and 66.9 deg at ff_wcs_3v6_125c and 17.6%
+   and 64.3 deg at ss_bcs_3v0_125c (``signoff sim signoff/cases.toml ugf``),
+   but the thd bench at tt_3v3_27c read -48.1 dBc, and -46.8 dBc at the worst
+   of its five mismatch seeds against the row's -46 (-51.0 and -47.6 before),
+   the fifth harmonic at -48.4 dBc. On the thd bench's deck xccr of 12 and
+   15 um read -49.9 and -49.4 dBc, and none -50.9 dBc. Not kept.
+#. No xccr, and xccd of 13.8, 18, 20 and 22 um: the thd bench's deck at
+   tt_3v3_27c read -51.4, -52.3, -52.8 and -53.3 dBc, the psrr bench's deck
+   37.1, 39.7, 41.5 and 44.1 dB at 1 MHz and 22.0, 25.6, 28.6 and 33.8 dB at
+   10 MHz, and the ugf decks B at ss_bcs_3v0_125c 20.1, 21.4 and 22.1% for
+   13.8, 18 and 20 um (25.5% at 24 um, above). Kept: xccd of 18 um (0.49 pF),
+   drawn; its runs follow.
+

@@ -33,7 +33,7 @@ and wires between them. The cell is 325 by 191 um.
      - sources, cascodes, sinks and the bias chain xr1, xr3, xr2
    * - igf_output
      - xout at (212, 75)
-     - output devices, class-AB control and the capacitors xccn and xccd
+     - output devices, class-AB control and the capacitors xccp, xccn and xccd
    * - igf_return
      - xret at (212, 115)
      - mirrors xrnd, xrno, xrpd, xrpo, the keepers xrkn, xrkp and the gate
@@ -97,9 +97,10 @@ Matching
      - two rows per type, O1 O2 D D D D O2 O1 over O2 O1 D D D D O1 O2, diode
        halves in the middle
    * - compensation
-     - xccn and xccd to the right of the output devices, with xccn's top plate
-       on out and its bottom plate on the folding node fp2, and xccd's bottom
-       plate on vdd
+     - xccp, xccn and xccd to the right of the output devices, left to
+       right: the top plates of xccp and xccn on out, joined on TopMetal1,
+       their bottom plates on the folding nodes fn2 and fp2, xccd's top plate
+       on fp2 and its bottom plate on vdd
 
 Folding-node tracks of one side (fn1, fp1) never run beside those of the
 other side. A supply track lies between them in every row, and their Metal5
@@ -154,9 +155,13 @@ main deck does not.
 
 The blocks were checked alone while they were drawn, and the whole opamp is
 checked on every revision. The igf_opamp row comes from ``make klayout-lvs``
-and the two deck commands above on this revision, which added the keepers to
-igf_return. The block rows come from the same commands on the revision that
-first drew the whole opamp, and the blocks have not changed since.
+and the two deck commands above on the revision that added the keepers to
+igf_return; on this revision ``make klayout-lvs`` and signoff's drc (the
+same two decks) pass on the whole opamp. The igf_output and igf_input rows
+come from the commands above on this revision, which split Cc between fp2
+and fn2 and lengthened xrdn. The other block rows come from the same
+commands on the revision that first drew the whole opamp, and those blocks
+have not changed since.
 
 .. list-table::
    :header-rows: 1
@@ -192,8 +197,8 @@ KLayout main and extra DRC decks, LVS by Magic and netgen, and extraction
 extracted opamp at vdd/2, open loop, with I0 of 40 uA from ideal sources and
 the load of filter position b (10 kohm and 5 pF), at least 50 MHz. The planted
 fault ``layout_out_via`` drops the via between the output stage and the out
-port line, and lvs must catch it. On this revision (Cc of 1.35 pF) the run
-reads:
+port line, and lvs must catch it. On this revision (Cc of 1.35 pF split
+evenly between fp2 and fn2, xccd of 18 um) the run reads:
 
 .. list-table::
    :header-rows: 1
@@ -203,14 +208,14 @@ reads:
    * - drc, lvs, pex
      - pass
    * - area
-     - 62,075 um2
+     - 62,342 um2
    * - wiring capacitance
-     - 3,903 fF in all
+     - 3,923 fF in all
    * - ft_mid at tt_3v3_27c, ss_3v0_m40c, ff_3v6_125c
-     - 86.0, 92.6 and 68.3 MHz
+     - 79.0, 81.9 and 64.2 MHz
    * - fault layout_out_via
-     - caught by lvs (port out lacks the output devices and the top plate of
-       xccn)
+     - caught by lvs (port out lacks the output devices and the top plates
+       of xccp and xccn)
 
 Extraction
 ----------

@@ -212,21 +212,28 @@ def output_stage(labelled):
     connect(cell, 30.0, [n["out"], p["out"]])
 
     # compensation
-    # square sides of xccn and xccd as in the schematic, xccd 2.2 um to the right of xccn
-    side_n, side_d = 29.9, 13.8
+    # square sides of xccp, xccn and xccd as in the schematic, left to right, 2.2 um apart; the top
+    # plates of xccp and xccn are out, joined on TopMetal1, and xccd's top plate is fp2
+    side_c, side_d = 21.2, 18.0
     cap_x = 47.0
-    cap_d = cap_x + side_n + 2.2
-    place(cell, pcell("cmim", w=f"{side_n}u", l=f"{side_n}u"), cap_x, 0)
-    place(cell, pcell("cmim", w=f"{side_d}u", l=f"{side_d}u"), cap_d, 0)
+    cap_n = cap_x + side_c + 2.2
+    cap_d = cap_n + side_c + 2.2
+    for x, side in ((cap_x, side_c), (cap_n, side_c), (cap_d, side_d)):
+        place(cell, pcell("cmim", w=f"{side}u", l=f"{side}u"), x, 0)
     box(cell, "tm1", cap_x - 3.0, 5.0, cap_x + 1.0, 7.0)
+    box(cell, "tm1", cap_n - 3.0, 5.0, cap_n + 1.0, 7.0)
     stack(cell, cap_x - 2.2, 6.0, "m2", "tm1")
     hline(cell, "m2", 43.0, cap_x - 2.2, 6.0)
-    box(cell, "m5", cap_x + 2.0, -3.0, cap_x + 4.0, 0)
-    stack(cell, cap_x + 3.0, -2.0, "m2", "m5")
+    # fn2 from xccp's bottom plate, down to a Metal4 pad below the fp2 line
+    box(cell, "m5", cap_x + 2.0, -3.9, cap_x + 4.0, 0)
+    stack(cell, cap_x + 3.0, -3.3, "m4", "m5")
+    # fp2 from xccn's bottom plate to xccd's top plate
+    box(cell, "m5", cap_n + 2.0, -3.0, cap_n + 4.0, 0)
+    stack(cell, cap_n + 3.0, -2.0, "m2", "m5")
     box(cell, "tm1", cap_d + 2.0, -3.0, cap_d + 4.0, 1.0)
     stack(cell, cap_d + 3.0, -2.0, "m2", "tm1")
-    hline(cell, "m2", cap_x + 3.0, cap_d + 3.0, -2.0)
-    box(cell, "m5", cap_d + 2.0, 13.1, cap_d + 4.0, 32.0)
+    hline(cell, "m2", cap_n + 3.0, cap_d + 3.0, -2.0)
+    box(cell, "m5", cap_d + 2.0, side_d - 0.7, cap_d + 4.0, 32.0)
     stack(cell, cap_d + 3.0, 31.0, "m4", "m5")
 
     # supplies
@@ -249,10 +256,12 @@ def output_stage(labelled):
         label(cell, "m2", "pbias", 1.0, pg["pbias"])
         label(cell, "m2", "gp", 1.0, n["gp"])
         label(cell, "m2", "gn", 1.0, n["gn"])
-        label(cell, "m2", "fp2", cap_x + 10.0, -2.0)
+        label(cell, "m2", "fp2", cap_n + 10.0, -2.0)
+        label(cell, "m4", "fn2", cap_x + 3.0, -3.3)
         label(cell, "m2", "out", 40.0, n["out"])
     return cell, {"nbias": (12.0, [ng["nbias"]]), "pbias": (12.0, [pg["pbias"]]), "gp": (12.0, [n["gp"]]),
-                  "gn": (14.0, [n["gn"]]), "out": (43.0, [n["out"], p["out"]]), "fp2": (cap_x + 3.0, [-2.0])}
+                  "gn": (14.0, [n["gn"]]), "out": (43.0, [n["out"], p["out"]]), "fp2": (cap_n + 3.0, [-2.0]),
+                  "fn2": (cap_x + 3.0, [-3.3])}
 
 
 # summing stage
@@ -408,7 +417,7 @@ def input_stage(labelled):
 
     # degeneration resistors
     low_p, high_p = resistor(cell, 88, 1, 39, 4)
-    low_n, high_n = resistor(cell, 94, 96, 37, 4)
+    low_n, high_n = resistor(cell, 94, 90, 45, 4)
 
     # channel
     names = ["vss", "fn1", "csn", "fn2", "inn", "vrn", "inp", "xrn", "vrp", "nbias", "dsp", "dsn",
@@ -585,6 +594,9 @@ def opamp():
     hline(cell, "m4", 195.0, fp2_x, fp2_y)
     via(cell, 195.0, fp2_y, "m4", "m5")
     vline(cell, "m5", 195.0, 57.0, fp2_y)
+    fn2_x, fn2_y = pin("xout", "fn2", 71.7)
+    hline(cell, "m4", 194.0, fn2_x, fn2_y)
+    via(cell, 194.0, fn2_y, "m4", "m5")
 
     # common-mode return
     jog(cell, 193.0, [pin("xrep", "fn1", 5.0), pin("xrep", "fn2", 5.0), pin("xret", "fnr", 152.0)])

@@ -67,7 +67,7 @@ def split_output(text, share):
 
 
 def add_fn2_port(text, pattern, cell):
-    # igf_output has no fn2 port of its own, so a split case wires it in
+    # a cell without an fn2 port gets one, so that a split case can use it
     match = pattern.search(text)
     if not match:
         raise RuntimeError(f"{cell}: no line matching {pattern.pattern!r}")

@@ -49,7 +49,7 @@ node comes within about 0.3 V of the opposite rail at 3.6 V.
 | igf_bias | cells/igf_bias.spice | NMOS beta multiplier, K = 4, on one rppd resistor, with start-up. I0 = 40 uA at typical |
 | igf_input | cells/igf_input.spice | NMOS and PMOS pairs of four instances per device, current switches, degenerated 1:1 hand-over mirrors, replica switch levels, latch guard |
 | igf_summing | cells/igf_summing.spice | self-biased complementary folded cascode at about 2·I0 per branch |
-| igf_output | cells/igf_output.spice | class-AB common-source output at the kit's minimum length, floating class-AB control, cascode compensation of 1.35 pF |
+| igf_output | cells/igf_output.spice | class-AB common-source output at the kit's minimum length, floating class-AB control, cascode compensation of 1.35 pF split evenly between the folding nodes fn2 and fp2, and the capacitors that cancel its supply ripple current |
 | igf_opamp | cells/igf_opamp.spice | the three stages above, and a replica input stage on inn that returns the pairs' common-mode current to the folding nodes |
 | igf_bw | cells/igf_bw.spice | pin receiver with hysteresis and its own pull-down, and the drivers of the switch gates sn and sp |
 | igf_rc_a, igf_rc_b | cells/igf_rc_a.spice, cells/igf_rc_b.spice | one biquad's resistors and capacitors, each resistor's parallel resistor with its CMOS switch, the gate feeds and clipping clamps, and the switches' filtered NWell |
