@@ -183,8 +183,8 @@ unloaded.
 That bench read position B's gain in its probe's voltage-injection run,
 which leaves the out pin without its load, so B's ugf variation in this table
 reads low (16.3% at ss_3v0_125c, against 24.8% loaded on the cells of
-revision 0c2f2a4; the table below gives 23.6% on this revision's), and it
-never loaded B with 5 pF alone.
+revision 0c2f2a4 and 23.6% on those of revision 96ae666; the table below
+gives this revision's), and it never loaded B with 5 pF alone.
 tt_bcs_3v3_27c gives the least phase margin there, 57.7 deg. The per-point ft
 of that run was not split by cause.
 
@@ -193,152 +193,172 @@ Opamp B with its load
 
 The ugf bench reads each position's gain through a source in series with
 inn, so that the out pin drives its own network, and takes B's phase margin
-with 5 pF || 10 kohm, with 5 pF alone and with nothing on out. The ugf and
-ac benches were run with this revision's cells (Cc of 1.35 pF, the
-common-mode return's gate resistors at about 5.2 kohm) at the crossings that
-set passives against transistors at both ends of the supply and of the
-temperature range, at ff_3v0_125c and at ss_3v0_125c, by ``signoff sim
-benches/study/crossings.toml BENCH --corner C`` (ac with ``--at bw=0,1``);
-for ss_3v0_125c and ss_bcs_3v0_125c the ugf figures come from ``signoff sim
-signoff/cases.toml ugf``, whose corners and decks are the same. The
-start-up, gate voltage and pin columns come from the cells of revision
-0c2f2a4 (Cc of 1.21 pF, gate resistors of 2.7 kohm) and were not run again;
-the pin bench simulates igf_bw alone, which did not change. Both opamps are
-simulated from the extracted opamp.
+with 5 pF || 10 kohm, with 5 pF alone and with nothing on out. The figures
+below are on this revision's cells (Cc of 1.35 pF split evenly between fp2
+and fn2, xccd of 18 um, xrdn of 45 um), with both opamps simulated from the
+extracted opamp. The source column says where each ugf figure comes from:
+
+- "cases": ``signoff run signoff/cases.toml`` in the clean-clone CI run of
+  revision 85f4fd1 (the bench's full 25 mV grid);
+- "bench": ``signoff sim benches/study/crossings.toml ugf --corner C``, the
+  same bench and grid;
+- "decks": the ugf bench's own decks at ten or eleven common modes from
+  0.2 V to vdd - 0.2 V through both hand-overs, on the netlist that signoff
+  simulates for these cells. A peak or a least margin between those points
+  is not seen, so these figures can read low for the variation and high for
+  the margin; the full bench was not run there on these cells.
+
+The edges come from ``signoff sim benches/study/crossings.toml ac --corner C
+--at bw=0,1`` on these cells. The start-up, gate voltage and pin columns
+come from the cells of revision 0c2f2a4 (Cc of 1.21 pF on fp2) and were not
+run again; the pin bench simulates igf_bw alone, which did not change.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 16 14 10 16 12 12
+   :widths: 18 13 11 8 9 14 11 16
 
    * - Crossing
      - ugf variation A / B, at most 25%
      - phase margin, at least 55 deg
+     - source
      - start-up, at most 10 us
      - edge, 5 / 10 MHz setting
      - gate voltage on the ramps, at most 3.3 V
      - pin thresholds and hysteresis (vdd)
    * - ss_bcs_3v0_m40c
-     - 10.0 / 14.8
-     - 60.5
+     - 11.0 / 8.6
+     - 56.6
+     - bench
      - 0
-     - 5.94 / 12.28
+     - 5.95 / 12.33
      - 2.53
      - 0.561 / 0.423 / 0.138
    * - ss_bcs_3v0_125c
-     - 24.0 / 32.2
-     - 57.6
+     - 18.4 / 21.9
+     - 62.7
+     - cases
      - 0
-     - 5.65 / 11.43
+     - 5.66 / 11.59
      - 2.53
      - 0.564 / 0.427 / 0.137
    * - ss_bcs_3v6_m40c
-     - 12.4 / 15.6
-     - 61.6
+     - 12.4 / 10.5
+     - 58.0
+     - decks
      - 0
-     - 5.96 / 12.42
+     - 5.96 / no operating point
      - 3.03
      - 0.556 / 0.421 / 0.135
    * - ss_bcs_3v6_125c
-     - 17.8 / 26.7
-     - 62.2
+     - 14.3 / 16.9
+     - 64.7
+     - decks
      - 0
-     - 5.77 / 11.89
+     - 5.78 / 11.96
      - 3.04
      - 0.560 / 0.425 / 0.134
    * - ff_wcs_3v0_m40c
-     - 14.8 / 21.2
-     - 68.0
+     - 14.3 / 16.7
+     - 65.5
+     - decks
      - 0
-     - 4.03 / no operating point
+     - 4.04 / no operating point
      - 2.55
      - 0.556 / 0.421 / 0.135
    * - ff_wcs_3v0_125c
-     - 13.4 / 23.8
-     - 68.5
+     - 12.0 / 13.5
+     - 70.0
+     - decks
      - 0
-     - 3.90 / 8.03
+     - 3.91 / 8.09
      - 2.55
      - 0.560 / 0.425 / 0.135
    * - ff_wcs_3v6_m40c
-     - 16.9 / 22.0
-     - 67.2
+     - 15.7 / 18.5
+     - 64.5
+     - decks
      - 0
-     - 4.04 / 8.43
+     - 4.04 / 8.46
      - 3.06
      - 0.553 / 0.427 / 0.127
    * - ff_wcs_3v6_125c
-     - 16.6 / 29.2
-     - 68.2
+     - 14.6 / 13.6
+     - 67.5
+     - cases
      - 0
-     - 3.91 / 8.11
+     - 3.92 / 8.16
      - 3.06
      - 0.558 / 0.427 / 0.131
    * - ff_3v0_125c
-     - 13.0 / 21.6
-     - 64.2
+     - 13.1 / 14.3
+     - 66.0
+     - decks
      - 0
-     - 4.69 / 9.66
+     - 4.71 / 9.73
      - 2.54
      - 0.560 / 0.426 / 0.135
    * - ss_3v0_125c
-     - 17.4 / 23.6
-     - 63.3
+     - 16.6 / 17.6
+     - 66.5
+     - cases
      - not run
-     - 4.66 / 9.48
+     - 4.67 / 9.58
      - not run
      - not run
 
-Opamp B's ugf variation fails the 25% row with fast transistors and wcs
-passives at 3.6 V and 125 C (29.2%), and with slow transistors and bcs
-passives at 3.0 V and 125 C (32.2%) and at 3.6 V and 125 C (26.7%); at
-ss_3v0_125c it reads 23.6%. The first two stand as rows in
-``signoff/cases.toml``, which CI runs, beside ss_3v0_125c, and the three
-misses stand in ``signoff/pending`` (cases:spec:ugf_variation and
-crossing-ugf). At the bcs crossings the fast passives raise the reference
-current and with it ft, most at the lower hand-over, where ft peaks, while
-at 3.0 V the upper end falls with 0.2 V across the output pull-up. The phase
-margin holds 55 deg at every crossing; the least is B's with 5 pF alone,
-57.6 deg at ss_bcs_3v0_125c at 1.125 V.
+Both rows hold wherever they were read. The least phase margin read is B's
+with 5 pF alone, 56.6 deg at ss_bcs_3v0_m40c at 2.0 V, under the aim of 58
+deg (listed in ``signoff/pending`` as pm-aim-58). On the cells of revision
+96ae666, whose whole Cc sat on fp2, B read 29.2% at ff_wcs_3v6_125c, 32.2%
+at ss_bcs_3v0_125c and 26.7% at ss_bcs_3v6_125c (Design failures, section
+"Compensation returned to fp2 alone").
 
-In the 10 MHz setting the ac bench finds no operating point at fs_3v3_27c
-and ff_wcs_3v0_m40c (Newton, gmin stepping and source stepping fail from the
-deck's nodesets, and the bench allows no transient start). On the cells of
-revision 0c2f2a4 it failed at ss_bcs_3v6_m40c, ff_wcs_3v0_m40c and
-ff_wcs_3v6_m40c and read 10.04 MHz at fs_3v3_27c. Cc and the gate resistors
-carry no direct current, so the operating point is the same and Newton's
-path differs. With bw high the startup bench powered the filter up at
+In the 10 MHz setting the ac bench finds no operating point at
+ff_wcs_3v0_m40c and ss_bcs_3v6_m40c (Newton, gmin stepping and source
+stepping fail from the deck's nodesets, and the bench allows no transient
+start); on the cells of revision 96ae666 it failed at fs_3v3_27c and
+ff_wcs_3v0_m40c, and on those of revision 0c2f2a4 at ss_bcs_3v6_m40c,
+ff_wcs_3v0_m40c and ff_wcs_3v6_m40c. The capacitors carry no direct current
+and xrdn moves the bias point only slightly, so Newton's path differs more
+than the point. With bw high the startup bench powered the filter up at
 ff_wcs_3v0_m40c (start-up 0 us, revision 0c2f2a4), so a bias point exists
 there. The edge of the 10 MHz setting at these two crossings is not read;
 this stands in ``signoff/pending`` (crossing-ac-10m).
-The other six crossings were run with the same ugf bench on this revision's
-cells (``signoff sim benches/study/crossings.toml ugf --corner C``); both
-rows hold at each:
+
+The other crossings, on the same cells:
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 35 35
+   :widths: 30 25 25 20
 
    * - Crossing
      - ugf variation A / B, at most 25%
      - phase margin, at least 55 deg
+     - source
    * - sf_3v3_27c
-     - 9.2 / 14.4
-     - 65.3
+     - not run
+     - not run
+     - none
    * - fs_3v3_27c
-     - 16.8 / 23.7
-     - 67.1
+     - not run
+     - not run
+     - none
    * - ff_3v0_m40c
-     - 14.3 / 20.2
-     - 64.3
+     - 13.0 / 14.7
+     - 60.8
+     - decks
    * - tt_wcs_3v3_27c
-     - 13.6 / 20.2
-     - 70.1
+     - 13.5 / 11.7
+     - 67.4
+     - decks
    * - tt_bcs_3v3_27c
-     - 12.0 / 17.2
-     - 62.0
+     - 12.8 / 11.9
+     - 59.1
+     - decks
    * - ss_3v6_m40c
-     - 13.3 / 16.7
-     - 69.2
+     - 12.2 / 12.2
+     - 62.9
+     - decks
 
 The earlier run, ``IGF_JOBS=1 make crossings`` on the schematic of revision
 2cf42ee (before the keepers of the common-mode return, before the opamp was
@@ -366,49 +386,48 @@ not changed since). The startup bench was not run again at these crossings.
      - Falling threshold (vdd)
      - Hysteresis (vdd)
    * - ss_3v6_m40c
-     - 4.03
-     - 8.39
+     - 4.04
+     - 8.42
      - 0.556
      - 0.421
      - 0.134
    * - sf_3v3_27c
-     - 4.80
-     - 9.94
+     - 4.81
+     - 9.99
      - 0.559
      - 0.425
      - 0.134
    * - fs_3v3_27c
-     - 4.80
-     - no operating point
+     - 4.81
+     - 10.00
      - 0.555
      - 0.421
      - 0.135
    * - ss_3v0_125c
-     - 4.66
-     - 9.48
+     - 4.67
+     - 9.58
      - 0.564
      - 0.426
      - 0.137
    * - ff_3v0_m40c
-     - 4.85
-     - 10.09
+     - 4.86
+     - 10.13
      - 0.557
      - 0.422
      - 0.135
    * - tt_wcs_3v3_27c
-     - 3.99
-     - 8.26
+     - 4.00
+     - 8.30
      - 0.557
      - 0.423
      - 0.134
    * - tt_bcs_3v3_27c
      - 5.90
-     - 12.22
+     - 12.28
      - 0.557
      - 0.423
      - 0.134
 
 Every figure read lies within its row (edge 3.8 to 6.5 MHz and 7.6 to
-13 MHz, thresholds 0.3 to 0.7·vdd, hysteresis at least 0.1·vdd); the 10 MHz
-edge at fs_3v3_27c is not read. At ss_3v6_m40c the
-10 MHz edge reads 8.39 MHz, 10% above its limit.
+13 MHz, thresholds 0.3 to 0.7·vdd, hysteresis at least 0.1·vdd). At
+ss_3v6_m40c the 10 MHz edge reads 8.42 MHz, 11% above its limit.

@@ -146,19 +146,18 @@ The following stand open in the sign-off, each with its reason in
   steps from one rail to the other. The clamps tried so far either missed the
   limit or broke the inp capacitance and phase margin rows, so no clamp is in
   the cell.
-- The stretch aim of 12% for the ugf variation is missed by position B at
-  every corner. The binding 25% row holds at the three corners (18.8, 18.7
-  and 23.6% in B at tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c) and is missed by
-  B with fast transistors and wcs passives at 3.6 V and 125 C (29.2%), and
-  with slow transistors and bcs passives at 3.0 V and 125 C (32.2%) and at
-  3.6 V and 125 C (26.7%, the Crossings document). The phase margin row
-  holds at each of them.
+- The stretch aim of 12% for the ugf variation is missed by both positions
+  at ss_3v0_m40c and ff_3v6_125c and by A at tt_3v3_27c. The binding 25% row
+  holds at the three corners (13.2 / 11.5%, 12.4 / 12.8% and 14.8 / 15.7% in A / B at tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c) and at every crossing where it
+  was read (the Crossings document).
+- The phase margin aim of 58 deg is missed at the crossing ss_bcs_3v0_m40c
+  (56.6 deg, B with 5 pF alone); the 55 deg row holds there.
 - The generated table and the unity-gain frequency curve above read B's gain
   in the loop probe's voltage-injection run, which leaves the out pin without
-  its load, and understate B's ugf variation, and they come from the cells
-  before Cc was raised to 1.35 pF. The figures in this list come from the
-  repaired ugf bench on this revision's cells (README, section Results). The
-  generated parts have not been written again from it.
+  its load, and understate B's ugf variation, and they come from cells whose
+  whole Cc sat on fp2. The figures in this list come from the repaired ugf
+  bench on this revision's cells (README, section Results). The generated
+  parts have not been written again from it.
 - The input stage's own budgets for ft variation and the PMOS pair's offset
   are missed.
 

@@ -1262,3 +1262,28 @@ variation at ff_wcs_3v6_125c and at ss_bcs_3v0_125c, A's at tt_3v3_27c
    13.8, 18 and 20 um (25.5% at 24 um, above). Kept: xccd of 18 um (0.49 pF),
    drawn; its runs follow.
 
+The cells kept, drawn: ``signoff run signoff/opamp.toml`` passed (ft_mid
+79.0, 81.9 and 64.2 MHz, 86.0, 92.6 and 68.3 before), ``make klayout-lvs``
+passed, and igf_output and igf_input alone read no DRC error in the kit's
+main and extra decks and match in the kit's KLayout LVS. With ``signoff sim
+signoff/igf.toml BENCH --corner C`` at tt_3v3_27c and ff_3v6_125c, A and B
+read 13.2 and 11.5% and 14.8 and 15.7% of ugf variation (12.8 and 18.8%, 15.4
+and 23.6% before), with a least phase margin of 63.5 and 61.0 deg; in the
+10 MHz setting 13.9 and 11.3%, 15.1 and 15.2%. With ``signoff sim
+signoff/cases.toml ugf`` B read 13.6% at ff_wcs_3v6_125c and 21.9% at
+ss_bcs_3v0_125c, A 14.6 and 18.4%, with 67.5 and 62.7 deg. THD read -52.4
+and -51.2 dBc at tt_3v3_27c and ss_3v0_m40c, and -49.3 and -50.7 dBc at the
+worst of five mismatch seeds; the supply rejection 39.5, 38.3 and 40.7 dB
+at 1 MHz and 25.4, 25.4 and 25.0 dB at 10 MHz at the three corners; the
+change of inp's capacitance 70.1, 68.1 and 73.1 fF (68.2, 66.4 and 71.1
+before); the largest gate voltage on the clip bench 3.37, 3.10 and 3.57 V
+(3.58 V at ff_3v6_125c before). The clean-clone CI run
+of revision 85f4fd1 read the same figures, and at ss_3v0_m40c 12.4 and 12.8%
+with 65.6 deg (11.6 and 18.7% with 68.7 deg before); THD at ff_3v6_125c
+-50.9 dBc and -48.7 dBc at the worst seed (-50.2 and -47.8 before); B at
+ss_3v0_125c 17.6% with 66.5 deg (23.6% and 63.3 deg before). At
+ss_bcs_3v0_m40c (``signoff sim benches/study/crossings.toml ugf``) B read
+8.6% and the least phase margin 56.6 deg at 2.0 V, under the 58 deg aim
+(60.5 deg before); at ten other crossings the ugf decks read B at 10.5 to
+18.5% with at least 58.0 deg (the Crossings document).
+

@@ -76,7 +76,7 @@ on the extracted opamp, on the schematic and on the model.
 ## Results
 
 The figures below come from `signoff run signoff/igf.toml` in `bash .ci/run`
-on a clean clone of revision 96ae666, read from
+on a clean clone of revision 85f4fd1, read from
 build/signoff/igf/spec/values.csv and, for the ugf bench's positions, from its
 command log. The ugf bench reads each position's open-loop gain through a
 source in series with inn, so that the out pin drives its own network, and
@@ -93,33 +93,35 @@ marked open stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c | Status |
 |---|---|---|---|---|---|
-| ugf variation over 0.2 V to vdd-0.2 V, A / B | at most 25% | 12.8 / 18.8% | 11.6 / 18.7% | 15.4 / 23.6% | met |
-| phase margin, least of A, B, B with 5 pF alone and B unloaded | at least 55 deg | 66.3 | 68.7 | 60.9 | met |
-| -3 dB edge | 3.8 to 6.5 MHz | 4.80 | 4.03 | 5.78 | met |
-| supply rejection at 1 MHz | at least 34 dB | 48.2 | 48.0 | 48.3 | met |
-| supply rejection at 10 MHz (stretch) | at least 20 dB | 41.9 | 41.7 | 41.3 | met |
-| THD, 1 MHz, 2 Vpp | at most -46 dBc | -51.0 | -52.3 | -50.2 | met |
-| output noise, 1 kHz to 5 MHz | at most 250 uVrms | 93.3 | 91.7 | 92.3 | met |
-| output offset, \|mean\| + 3 sigma, 30 seeds | at most 20 mV | 9.0 | 8.5 | 9.5 | met |
+| ugf variation over 0.2 V to vdd-0.2 V, A / B | at most 25% | 13.2 / 11.5% | 12.4 / 12.8% | 14.8 / 15.7% | met |
+| phase margin, least of A, B, B with 5 pF alone and B unloaded | at least 55 deg | 63.5 | 65.6 | 61.0 | met |
+| -3 dB edge | 3.8 to 6.5 MHz | 4.81 | 4.03 | 5.79 | met |
+| supply rejection at 1 MHz | at least 34 dB | 39.5 | 38.3 | 40.7 | met |
+| supply rejection at 10 MHz (stretch) | at least 20 dB | 25.4 | 25.4 | 25.0 | met |
+| THD, 1 MHz, 2 Vpp | at most -46 dBc | -52.4 | -51.2 | -50.9 | met |
+| output noise, 1 kHz to 5 MHz | at most 250 uVrms | 93.4 | 91.8 | 92.4 | met |
+| output offset, \|mean\| + 3 sigma, 30 seeds | at most 20 mV | 9.6 | 9.1 | 10.0 | met |
 | supply current, typical | at most 5 mA | 2.29 | | | met |
 | start-up after a 1 us or 100 us ramp | at most 10 us | 0 | 0 | 0 | met |
 | passband gain at 1 MHz, whole filter from power-up | -0.3 to 0.3 dB | -0.04 | | | met |
-| 20 MHz rejection, whole filter from power-up | at least 30 dB | 48.5 | 54.5 | 41.9 | met |
-| model edge against transistors | within 5% | -0.12% | -0.05% | -0.17% | met |
+| 20 MHz rejection, whole filter from power-up | at least 30 dB | 48.4 | 54.5 | 41.8 | met |
+| model edge against transistors | within 5% | -0.13% | -0.08% | -0.18% | met |
 
-The stretch aim of 12% for the ugf variation is missed by position B at every
-corner. signoff/cases.toml, which CI also runs, holds the ugf and phase
-margin rows at three crossings. Opamp B's ugf variation fails 25% with fast
-transistors and wcs passives at 3.6 V and 125 C (ff_wcs_3v6_125c, 29.2%,
-57.5 to 74.2 MHz) and with slow transistors and bcs passives at 3.0 V and
-125 C (ss_bcs_3v0_125c, 32.2%, 73.5 to 97.1 MHz), and reads 23.6% at
-ss_3v0_125c; the phase margin holds there, at 68.2, 57.6 and 63.3 deg
-(`signoff run signoff/cases.toml` in the same CI run). At
-3.6 V and 125 C with bcs passives, a crossing of the Crossings document
-outside CI, B's ugf variation reads 26.7%.
-Against the run before the second bandwidth (revision 37f06a0) the supply
-rejection at 1 MHz fell by about 3 dB, through the switches' levels, and the
-offset rose by about 2 mV.
+The stretch aim of 12% for the ugf variation is missed by both positions at
+ss_3v0_m40c and ff_3v6_125c and by A at tt_3v3_27c, where B reads 11.5%.
+signoff/cases.toml, which CI also runs, holds the ugf and phase margin rows
+at three crossings. Opamp B's ugf variation reads 13.6% with fast transistors
+and wcs passives at 3.6 V and 125 C (ff_wcs_3v6_125c), 21.9% with slow
+transistors and bcs passives at 3.0 V and 125 C (ss_bcs_3v0_125c) and 17.6% at
+ss_3v0_125c, and A reads 14.6, 18.4 and 16.6%; the least phase margin there
+is 67.5, 62.7 and 66.5 deg (`signoff run signoff/cases.toml` in the same CI
+run). Cc is split evenly between the two folding nodes, which keeps B's gain
+near ft from following its load current (Design failures, section
+"Compensation returned to fp2 alone").
+The supply rejection at 1 MHz is 8 to 10 dB below that of revision 96ae666
+(48.0 to 48.3 dB), whose whole Cc sat on fp2: xccp turns the supply ripple
+of fn2 into current, and xccd, which cancels it from fp2, is sized against
+B's ugf rather than for a full cancellation (the same section).
 
 Rows of the project's own, from the same run:
 
@@ -127,10 +129,10 @@ Rows of the project's own, from the same run:
 |---|---|---|---|---|---|
 | largest gate voltage, start-up ramps | at most 3.3 V | 2.79 | 2.55 | 3.04 | met |
 | largest gate voltage, two-tone run | at most 3.3 V | 2.79 | 2.55 | 3.04 | met |
-| largest gate voltage, input stepped to each rail | at most 3.3 V | 3.37 | 3.10 | 3.58 | open |
+| largest gate voltage, input stepped to each rail | at most 3.3 V | 3.37 | 3.10 | 3.57 | open |
 | supply current after a dip to 2.0 V over before | at most 1.05 | 1.00 | 1.00 | 1.00 | met |
-| THD under mismatch, worst of 5 seeds | at most -46 dBc | -47.6 | -50.9 | -47.8 | met |
-| change of inp's capacitance over 0.2 V to vdd-0.2 V, opamp B | at most 75 fF | 68.2 | 66.4 | 71.1 | met |
+| THD under mismatch, worst of 5 seeds | at most -46 dBc | -49.3 | -50.7 | -48.7 | met |
+| change of inp's capacitance over 0.2 V to vdd-0.2 V, opamp B | at most 75 fF | 70.1 | 68.1 | 73.1 | met |
 
 A start-up time of 0 means that the reference and both followers had settled
 before vdd reached 90% of its final value. An "open" row means that the
@@ -142,43 +144,47 @@ of igf_rc_a and igf_rc_b; the opamps' figure is the row above.
 
 | Row | Limit | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c | Status |
 |---|---|---|---|---|---|
-| -3 dB edge | 7.6 to 13 MHz | 9.95 | 8.30 | 12.00 | met |
-| ugf variation, A / B | at most 25% | 14.3 / 18.8% | 13.2 / 18.0% | 16.1 / 22.7% | met |
-| phase margin, least of A, B, B with 5 pF alone and B unloaded | at least 55 deg | 82.5 | 84.2 | 79.1 | met |
-| supply rejection at 1 MHz | at least 34 dB | 53.9 | 53.6 | 53.9 | met |
-| THD, 1 MHz, 2 Vpp | at most -46 dBc | -55.0 | -50.2 | -57.7 | met |
-| output noise, 1 kHz to 10 MHz | at most 250 uVrms | 127.0 | 122.5 | 124.8 | met |
-| passband gain at 1 MHz, whole filter from power-up | -0.3 to 0.3 dB | -0.002 | 0.003 | -0.002 | met |
-| 40 MHz rejection, whole filter from power-up | at least 30 dB | 49.1 | 54.0 | 42.7 | met |
-| model edge against transistors | within 5% | 0.26% | 0.52% | 0.04% | met |
+| -3 dB edge | 7.6 to 13 MHz | 10.00 | 8.34 | 12.07 | met |
+| ugf variation, A / B | at most 25% | 13.9 / 11.3% | 12.9 / 12.0% | 15.1 / 15.2% | met |
+| phase margin, least of A, B, B with 5 pF alone and B unloaded | at least 55 deg | 77.4 | 78.8 | 75.3 | met |
+| supply rejection at 1 MHz | at least 34 dB | 41.3 | 40.0 | 42.6 | met |
+| THD, 1 MHz, 2 Vpp | at most -46 dBc | -54.5 | -48.8 | -57.9 | met |
+| output noise, 1 kHz to 10 MHz | at most 250 uVrms | 127.4 | 123.0 | 125.1 | met |
+| passband gain at 1 MHz, whole filter from power-up | -0.3 to 0.3 dB | -0.001 | 0.004 | -0.002 | met |
+| 40 MHz rejection, whole filter from power-up | at least 30 dB | 48.7 | 53.6 | 42.4 | met |
+| model edge against transistors | within 5% | 0.16% | 0.30% | -0.03% | met |
 | start-up, powered up with bw high | at most 10 us | 0 | 0 | 0 | met |
 | largest gate voltage of the bw path, two tones, 5 / 10 MHz | at most 3.3 V | 2.79 / 2.75 | 2.55 / 2.50 | 3.04 / 2.99 | met |
-| largest gate voltage of the bw path, input stepped to each rail, 5 / 10 MHz | at most 3.3 V | 3.03 / 3.02 | 2.76 / 2.78 | 3.27 / 3.26 | met |
-| settling after bw changes, 1 MHz 1 Vpp running | at most 2 us | 0.28 | 0.33 | 0.23 | met |
+| largest gate voltage of the bw path, input stepped to each rail, 5 / 10 MHz | at most 3.3 V | 3.03 / 3.03 | 2.76 / 2.78 | 3.27 / 3.27 | met |
+| settling after bw changes, 1 MHz 1 Vpp running | at most 2 us | 0.27 | 0.32 | 0.23 | met |
 | supply current after the changes over before | at most 1.05 | 1.00 | 1.00 | 1.00 | met |
 | open pin against bw held low | at most 10 mV | 0.00 | 0.00 | 0.00 | met |
 | pin thresholds, rising / falling | 0.3 to 0.7·vdd | 0.557 / 0.423 | 0.560 / 0.422 | 0.558 / 0.426 | met |
 | pin hysteresis | at least 0.1·vdd | 0.134 | 0.138 | 0.132 | met |
 
 The aims of the Second bandwidth document are met but for the largest gate
-voltage of the bw path at ff_3v6_125c (3.27 V against an aim of 3.1 V), the
-ft variation aim of 13%, missed by both positions at every corner in the
-10 MHz setting (13.2 to 22.7%), and the phase margin aim of 58 deg in the
-5 MHz setting at the crossing ss_bcs_3v0_125c (57.6 deg).
+voltage of the bw path at ff_3v6_125c (3.27 V against an aim of 3.1 V) and
+the ft variation aim of 13%, missed in the 10 MHz setting by A at
+tt_3v3_27c and ss_3v0_m40c (13.9 and 12.9%) and by both positions at
+ff_3v6_125c (15.1 and 15.2%). The phase margin aim of 58 deg holds at the
+three corners and is missed at the crossing ss_bcs_3v0_m40c (56.6 deg, the
+Crossings document).
 The gate feeds take their 200 kohm, and the clamps their size, from the
 trade recorded in Design failures.
 
 Budgets inside the opamp, from the make targets below on the schematic of
 revision e296d8c. Its cells differ from this revision's in the keeper xrkn
-(0.5/2 um there, 1.5/6 um here), in Cc (1.14 pF there, 1.35 pF here) and in
+(0.5/2 um there, 1.5/6 um here), in Cc (1.14 pF on fp2 there, 1.35 pF split
+evenly between fp2 and fn2 here), in xccd and xrdn (12.7 and 37 um there,
+18 and 45 um here) and in
 the stages' estimated wire loads, which the drawn opamp replaces, and in the
 common-mode return's gate resistors (60 by 2 um there, 20 by 1 um here). The two rows
 marked extracted come from the run above, over the whole range.
 
 | Budget | Aim | tt_3v3_27c | ss_3v0_m40c | ff_3v6_125c | Status |
 |---|---|---|---|---|---|
-| ft variation over 0.2 V to vdd-0.2 V, A / B, extracted | at most 13% | 12.8 / 18.8% | 11.6 / 18.7% | 15.4 / 23.6% | open |
-| least ft, A / B, extracted | 60 MHz at tt, 50 at ss | 67.8 / 72.8 MHz | 60.4 / 65.8 MHz | 74.7 / 78.3 MHz | met |
+| ft variation over 0.2 V to vdd-0.2 V, A / B, extracted | at most 13% | 13.2 / 11.5% | 12.4 / 12.8% | 14.8 / 15.7% | open |
+| least ft, A / B, extracted | 60 MHz at tt, 50 at ss | 67.6 / 72.3 MHz | 59.9 / 63.2 MHz | 73.8 / 76.9 MHz | met |
 | ft variation over vdd/2 ± 1 V, A / B (`make gm UGF=...`) | at most 7% | 6.2 / 6.3% | 7.4 / 7.6% | 8.4 / 5.9% | open |
 | spread of the lone-pair plateaus and the middle in ft, A / B | at most 3% | 2.6 / 4.1% | 3.3 / 5.1% | 3.8 / 3.1% | open |
 | ft droop at 0.2 V from a rail, A / B | at most 5% | 1.8 / 1.4% | 0.4 / 0.0% | 7.3 / 7.0% | open |
@@ -205,8 +211,9 @@ alone: DRC, LVS, extraction, one row and the planted layout fault),
 `signoff run signoff/cases.toml` (the ugf and phase margin rows at three
 crossings where opamp B's ugf variation or phase margin came nearest to or
 beyond its row), and prints `signoff/pending`. This is what CI runs, through
-`.ci/run`. A clean-clone run of revision 96ae666 took 65.9 minutes on 8
-cores, against an aim of 30 (listed in `signoff/pending` as ci-time). The ugf bench takes most of it: one
+`.ci/run`. A clean-clone run of revision 85f4fd1 took 58.0 minutes on 8
+cores, with other simulations sharing the machine (65.9 for revision
+96ae666), against an aim of 30 (listed in `signoff/pending` as ci-time). The ugf bench takes most of it: one
 slow ramp of the common mode gives each point its nodesets, and the points
 then run in parallel (`IGF_JOBS` caps them).
 
