@@ -204,7 +204,9 @@ extracted opamp. The source column says where each ugf figure comes from:
   same bench and grid;
 - "decks": the ugf bench's own decks at ten or eleven common modes from
   0.2 V to vdd - 0.2 V through both hand-overs, on the netlist that signoff
-  simulates for these cells. A peak or a least margin between those points
+  simulates for these cells, written by a working script outside the
+  project from benches/ugf_run.py's own functions (the ramp for the
+  nodesets, then one deck a point). A peak or a least margin between those points
   is not seen, so these figures can read low for the variation and high for
   the margin; the full bench was not run there on these cells.
 
