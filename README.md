@@ -211,9 +211,9 @@ alone: DRC, LVS, extraction, one row and the planted layout fault),
 `signoff run signoff/cases.toml` (the ugf and phase margin rows at three
 crossings where opamp B's ugf variation or phase margin came nearest to or
 beyond its row), and prints `signoff/pending`. This is what CI runs, through
-`.ci/run`. A clean-clone run of revision 85f4fd1 took 58.0 minutes on 8
-cores, with other simulations sharing the machine (65.9 for revision
-96ae666), against an aim of 30 (listed in `signoff/pending` as ci-time). The ugf bench takes most of it: one
+`.ci/run`. A clean-clone run of revision eeda5ba, which has this
+revision's cells, took 40.6 minutes on 8 cores with nothing else running
+(58.0 for revision 85f4fd1 with other simulations sharing the machine), against an aim of 30 (listed in `signoff/pending` as ci-time). The ugf bench takes most of it: one
 slow ramp of the common mode gives each point its nodesets, and the points
 then run in parallel (`IGF_JOBS` caps them).
 
