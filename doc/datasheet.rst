@@ -157,7 +157,11 @@ The following stand open in the sign-off, each with its reason in
   its load, and understate B's ugf variation, and they come from cells whose
   whole Cc sat on fp2. The figures in this list come from the repaired ugf
   bench on this revision's cells (README, section Results). The generated
-  parts have not been written again from it.
+  parts have not been written again from it. On this revision's cells the
+  supply rejection is 39.5, 38.3 and 40.7 dB at 1 MHz and 25.4, 25.4 and
+  25.0 dB at 10 MHz at tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c (README,
+  section Results). The generated table and the rejection curve read 10 dB
+  or more high.
 - The input stage's own budgets for ft variation and the PMOS pair's offset
   are missed.
 
