@@ -159,9 +159,9 @@ The following stand open in the sign-off, each with its reason in
   bench on this revision's cells (README, section Results). The generated
   parts have not been written again from it. On this revision's cells the
   supply rejection is 39.5, 38.3 and 40.7 dB at 1 MHz and 25.4, 25.4 and
-  25.0 dB at 10 MHz at tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c (README,
-  section Results). The generated table and the rejection curve read 10 dB
-  or more high.
+  25.0 dB at 10 MHz at tt_3v3_27c, ss_3v0_m40c and ff_3v6_125c (psrr bench
+  with the extracted opamp, clean-clone CI run of revision 85f4fd1). The
+  generated table and the rejection curve read 10 dB or more high.
 - The input stage's own budgets for ft variation and the PMOS pair's offset
   are missed.
 

@@ -211,9 +211,11 @@ alone: DRC, LVS, extraction, one row and the planted layout fault),
 `signoff run signoff/cases.toml` (the ugf and phase margin rows at three
 crossings where opamp B's ugf variation or phase margin came nearest to or
 beyond its row), and prints `signoff/pending`. This is what CI runs, through
-`.ci/run`. A clean-clone run of revision eeda5ba, which has this
-revision's cells, took 40.6 minutes on 8 cores with nothing else running
-(58.0 for revision 85f4fd1 with other simulations sharing the machine), against an aim of 30 (listed in `signoff/pending` as ci-time). The ugf bench takes most of it: one
+`.ci/run`. Clean-clone runs on 8 cores with nothing else running took 40.6
+minutes for revision eeda5ba and 94.5 minutes for revision c64517e, which
+have this revision's cells and benches (the cause of the difference was not
+found; 58.0 minutes for revision 85f4fd1 with other simulations sharing the
+machine), against an aim of 30 (listed in `signoff/pending` as ci-time). The ugf bench takes most of it: one
 slow ramp of the common mode gives each point its nodesets, and the points
 then run in parallel (`IGF_JOBS` caps them).
 
